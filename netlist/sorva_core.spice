@@ -1,0 +1,75 @@
+.subckt sorva_core vdd vss pg va vb vref pd
+
+* mirror legs, 1 uA each; 8u/8u keeps the pmos share of the leg mismatch near 0.1 %
+XMPA va pg sa vdd sg13_lv_pmos w=8u l=8u ng=2
+XMPB vb pg sb vdd sg13_lv_pmos w=8u l=8u ng=2
+XMPC vref pg sc vdd sg13_lv_pmos w=8u l=8u ng=2
+
+* source degeneration, 150 kOhm, 0.15 V at 1 uA, cuts the pmos mismatch by 1 + gm R
+XRDA vdd sa vss rhigh w=0.5u l=46u
+XRDB vdd sb vss rhigh w=0.5u l=46u
+XRDC vdd sc vss rhigh w=0.5u l=46u
+
+* q1, four devices at the centre site
+XQ1A va va vss vss npn13G2 Nx=1
+XQ1B va va vss vss npn13G2 Nx=1
+XQ1C va va vss vss npn13G2 Nx=1
+XQ1D va va vss vss npn13G2 Nx=1
+
+* q2, 32 devices on the eight outer sites, ratio 8 to q1
+XQ2A01 ne ne vss vss npn13G2 Nx=1
+XQ2A02 ne ne vss vss npn13G2 Nx=1
+XQ2A03 ne ne vss vss npn13G2 Nx=1
+XQ2A04 ne ne vss vss npn13G2 Nx=1
+XQ2B01 ne ne vss vss npn13G2 Nx=1
+XQ2B02 ne ne vss vss npn13G2 Nx=1
+XQ2B03 ne ne vss vss npn13G2 Nx=1
+XQ2B04 ne ne vss vss npn13G2 Nx=1
+XQ2C01 ne ne vss vss npn13G2 Nx=1
+XQ2C02 ne ne vss vss npn13G2 Nx=1
+XQ2C03 ne ne vss vss npn13G2 Nx=1
+XQ2C04 ne ne vss vss npn13G2 Nx=1
+XQ2D01 ne ne vss vss npn13G2 Nx=1
+XQ2D02 ne ne vss vss npn13G2 Nx=1
+XQ2D03 ne ne vss vss npn13G2 Nx=1
+XQ2D04 ne ne vss vss npn13G2 Nx=1
+XQ2E01 ne ne vss vss npn13G2 Nx=1
+XQ2E02 ne ne vss vss npn13G2 Nx=1
+XQ2E03 ne ne vss vss npn13G2 Nx=1
+XQ2E04 ne ne vss vss npn13G2 Nx=1
+XQ2F01 ne ne vss vss npn13G2 Nx=1
+XQ2F02 ne ne vss vss npn13G2 Nx=1
+XQ2F03 ne ne vss vss npn13G2 Nx=1
+XQ2F04 ne ne vss vss npn13G2 Nx=1
+XQ2G01 ne ne vss vss npn13G2 Nx=1
+XQ2G02 ne ne vss vss npn13G2 Nx=1
+XQ2G03 ne ne vss vss npn13G2 Nx=1
+XQ2G04 ne ne vss vss npn13G2 Nx=1
+XQ2H01 ne ne vss vss npn13G2 Nx=1
+XQ2H02 ne ne vss vss npn13G2 Nx=1
+XQ2H03 ne ne vss vss npn13G2 Nx=1
+XQ2H04 ne ne vss vss npn13G2 Nx=1
+
+* r1 sets the ptat current, dvbe 54 mV over 144 kOhm
+XR1 vb ne vss rhigh w=0.5u l=44u
+
+* r2 sets the ctat current; r2/r1 = 7.1 flattens vref from 0 to 85 C
+XR2A va vss vss rhigh w=0.5u l=312u
+XR2B vb vss vss rhigh w=0.5u l=312u
+
+* power-down, pg to vdd
+XMPD pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMIP pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMIN pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* wire load, estimated from the core floorplan
+XCWPG pg vss cparasitic c=20f
+XCWVA va vss cparasitic c=15f
+XCWVB vb vss cparasitic c=15f
+XCWNE ne vss cparasitic c=25f
+XCWSA sa vss cparasitic c=2f
+XCWSB sb vss cparasitic c=2f
+XCWSC sc vss cparasitic c=2f
+XCWVR vref vss cparasitic c=10f
+
+.ends sorva_core

@@ -1,0 +1,39 @@
+.subckt sorva_startup vdd vss pg va pd ready
+
+* detector, four npn13G2 at the current density of q1
+XQDA det va vss vss npn13G2 Nx=1
+XQDB det va vss vss npn13G2 Nx=1
+XQDC det va vss vss npn13G2 Nx=1
+XQDD det va vss vss npn13G2 Nx=1
+
+* reference, a half-scale copy of one mirror leg (4u/8u, twice the degeneration), switched
+* in while ready is low, so release needs half the leg current in q1; once released only the
+* keeper holds det, so the leg falls back only when the core has collapsed to zero
+XMREF nref pg sref vdd sg13_lv_pmos w=4u l=8u ng=1
+XRREF vdd sref vss rhigh w=0.5u l=92u
+XMHY det ready nref vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+
+* keeper, about 20 nA, defines det while the core carries no current
+XMKP det vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1
+
+* ready = nor(det, pd), long devices to limit the crossover current on the slow det edge
+XMN1P n1 det vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
+XMN2P ready pd n1 vdd sg13_lv_pmos w=0.3u l=2u ng=1
+XMN1N ready det vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMN2N ready pd vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+
+* start = nor(ready, pd)
+XMS1P n2 ready vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XMS2P start pd n2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XMS1N start ready vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMS2N start pd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+
+* pull-down on pg, strong enough to override the amplifier output stage
+XMPU pg start vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+
+* wire load, estimated from the floorplan
+XCWDET det vss cparasitic c=5f
+XCWRDY ready vss cparasitic c=5f
+XCWST start vss cparasitic c=3f
+
+.ends sorva_startup
