@@ -1,0 +1,88 @@
+Sorva trim ladder, switch resistance and the step from code 15 to 16
+.include ../netlist/sorva_core.spice
+.include ../netlist/sorva_amp.spice
+.include ../netlist/sorva_ladder.spice
+.include ../netlist/sorva_startup.spice
+
+.param b0=0 b1=0 b2=0 b3=0 b4=0 shift=1
+Vsupply vdd 0 {vdd}
+Rpd 0 pd 1k
+
+* code pins from the logic's drivers
+Vb0 s0 0 {b0*vdd}
+Vb1 s1 0 {b1*vdd}
+Vb2 s2 0 {b2*vdd}
+Vb3 s3 0 {b3*vdd}
+Vb4 s4 0 {b4*vdd}
+Vshift sh 0 {shift*vdd}
+Rb0 s0 b0 1k
+Rb1 s1 b1 1k
+Rb2 s2 b2 1k
+Rb3 s3 b3 1k
+Rb4 s4 b4 1k
+Rshift sh shift 1k
+
+* sorva_bgr taken apart, with an ammeter in the output leg
+Xcore vdd 0 pg va vb vleg pd sorva_core
+Xamp vdd 0 vb va pg pg pd sorva_amp
+Vleg vleg vref 0
+Xladder vdd 0 vref b0 b1 b2 b3 b4 shift sorva_ladder
+Xstartup vdd 0 pg va pd ready sorva_startup
+Cload vref 0 2p
+
+.control
+* code 0 during the search: every switch closed
+op
+let current = i(vleg)
+let drop = abs(v(xladder.n4, xladder.n3))
+let drop = drop + (abs(v(xladder.n3, xladder.n2)) - drop) * (abs(v(xladder.n3, xladder.n2)) gt drop)
+let drop = drop + (abs(v(xladder.n2, xladder.n1)) - drop) * (abs(v(xladder.n2, xladder.n1)) gt drop)
+let drop = drop + (abs(v(xladder.n1, xladder.n0)) - drop) * (abs(v(xladder.n1, xladder.n0)) gt drop)
+let drop = drop + (abs(v(xladder.n0, xladder.nh)) - drop) * (abs(v(xladder.n0, xladder.nh)) gt drop)
+let drop = drop + (abs(v(xladder.nh)) - drop) * (abs(v(xladder.nh)) gt drop)
+let switch_ohm = drop / current
+let low = v(vref)
+let up = v(ready) gt v(vdd) / 2
+
+* codes 15, 16 and 31
+alterparam b0=1
+alterparam b1=1
+alterparam b2=1
+alterparam b3=1
+reset
+op
+let v15 = v(vref)
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=0
+alterparam b4=1
+reset
+op
+let v16 = v(vref)
+alterparam b0=1
+alterparam b1=1
+alterparam b2=1
+alterparam b3=1
+reset
+op
+let v31 = v(vref)
+
+let low = op1.low
+let up = op1.up
+let switch_ohm = op1.switch_ohm
+let v15 = op2.v15
+let v16 = op3.v16
+let lsb = (v31 - low) / 31
+let step_lsb = (v16 - v15) / lsb
+let lsb_mv = lsb * 1e3
+if v16 gt 0.55 and v16 lt 0.65 and up
+  echo "switch_ohm = $&switch_ohm"
+  echo "step_lsb = $&step_lsb"
+  echo "lsb_mv = $&lsb_mv"
+else
+  echo "dead circuit: vref $&v16 V at code 16, ready $&up"
+end
+.endc
+
+.end

@@ -1,0 +1,110 @@
+"""Box temperature coefficient of VREF after a trim search at 27 C on static codes."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET = 0.600
+TEMPERATURES = range(0, 90, 5)
+
+DECK = """Sorva temperature coefficient after a 27 C trim
+.include {header}
+.include {netlist}
+{levels}
+.param b0=0 b1=0 b2=0 b3=0 b4=0 shift=1
+Vsupply vdd 0 {{vdd}}
+Rpd 0 pd 1k
+Vb0 s0 0 {{b0*vdd}}
+Vb1 s1 0 {{b1*vdd}}
+Vb2 s2 0 {{b2*vdd}}
+Vb3 s3 0 {{b3*vdd}}
+Vb4 s4 0 {{b4*vdd}}
+Vshift sh 0 {{shift*vdd}}
+Rb0 s0 b0 1k
+Rb1 s1 b1 1k
+Rb2 s2 b2 1k
+Rb3 s3 b3 1k
+Rb4 s4 b4 1k
+Rshift sh shift 1k
+Xbgr vdd 0 pg pg va vref pd b0 b1 b2 b3 b4 shift sorva_bgr
+Xstartup vdd 0 pg va pd ready sorva_startup
+Cload vref 0 2p
+
+.control
+option temp=27
+{search}
+alterparam shift=0
+reset
+op
+let trimmed = v(vref)
+let up = v(ready) gt v(vdd) / 2
+echo "trimmed = $&trimmed"
+echo "ready = $&up"
+dc temp {first} {last} {step}
+print v(vref)
+.endc
+.end
+"""
+
+STEP = """alterparam b{bit}=1
+reset
+op
+let decision = v(vref)
+echo "trial {bit} = $&decision"
+if decision gt {target}
+  alterparam b{bit}=0
+end
+"""
+
+
+def levels():
+    """sorva_bgr without its includes: the leaf cells come from the sign-off netlist."""
+    text = (ROOT / "netlist" / "sorva_bgr.spice").read_text()
+    return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
+
+
+def deck(header, netlist):
+    search = "".join(STEP.format(bit=bit, target=TARGET) for bit in range(4, -1, -1))
+    return DECK.format(header=header, netlist=netlist, levels=levels(), search=search,
+                       first=TEMPERATURES[0], last=TEMPERATURES[-1], step=TEMPERATURES.step)
+
+
+def box_tc(volts, at_27):
+    """(max - min) over the range, per degree, in ppm of VREF at 27 C."""
+    span = TEMPERATURES[-1] - TEMPERATURES[0]
+    return (max(volts) - min(volts)) / (at_27 * span) * 1e6
+
+
+def parse(log):
+    trials = {int(bit): float(value) for bit, value in re.findall(r"(?m)^trial (\d) = (\S+)", log)}
+    trimmed = re.search(r"(?m)^trimmed = (\S+)", log)
+    ready = re.search(r"(?m)^ready = (\S+)", log)
+    sweep = [float(value) for value in re.findall(r"(?m)^\d+\s+\S+\s+(\S+)\s*$", log)]
+    if len(trials) != 5 or not trimmed or not ready or len(sweep) != len(TEMPERATURES):
+        raise ValueError(f"incomplete ngspice output: {len(trials)} trials, {len(sweep)} sweep points")
+    code = sum(1 << bit for bit, volts in trials.items() if volts <= TARGET)
+    return code, float(trimmed[1]), float(ready[1]) > 0.5, sweep
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    path = (folder / "tc.sp").resolve()
+    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
+    (folder / "tc.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^(error|.*timestep too small)", done.stdout + done.stderr):
+        sys.exit(f"ngspice failed, see {folder / 'tc.log'}")
+    code, trimmed, ready, sweep = parse(done.stdout)
+    print(f"code = {code}")
+    if not (0.55 < trimmed < 0.65 and ready):
+        print(f"dead circuit: vref {trimmed} V, ready {ready}")
+        return
+    print(f"vref_27 = {trimmed}")
+    print(f"tc_ppm = {box_tc(sweep, trimmed)}")
+
+
+if __name__ == "__main__":
+    main()
