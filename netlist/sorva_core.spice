@@ -1,14 +1,14 @@
 .subckt sorva_core vdd vss pg va vb vref pd
 
-* mirror legs, 1 uA each; 8u/8u keeps the pmos share of the leg mismatch near 0.1 %
-XMPA va pg sa vdd sg13_lv_pmos w=8u l=8u ng=2
-XMPB vb pg sb vdd sg13_lv_pmos w=8u l=8u ng=2
-XMPC vref pg sc vdd sg13_lv_pmos w=8u l=8u ng=2
+* mirror legs, 1 uA each, sized by the robust sizing flow for 0.33 % leg mismatch
+XMPA va pg sa vdd sg13_lv_pmos w=2.2u l=6.65u ng=1
+XMPB vb pg sb vdd sg13_lv_pmos w=2.2u l=6.65u ng=1
+XMPC vref pg sc vdd sg13_lv_pmos w=2.2u l=6.65u ng=1
 
-* source degeneration, 150 kOhm, 0.15 V at 1 uA, cuts the pmos mismatch by 1 + gm R
-XRDA vdd sa vss rhigh w=0.5u l=46u
-XRDB vdd sb vss rhigh w=0.5u l=46u
-XRDC vdd sc vss rhigh w=0.5u l=46u
+* source degeneration, 100 kOhm, 0.1 V at 1 uA, cuts the pmos mismatch by 1 + gm R
+XRDA vdd sa vss rhigh w=0.5u l=33.8u
+XRDB vdd sb vss rhigh w=0.5u l=33.8u
+XRDC vdd sc vss rhigh w=0.5u l=33.8u
 
 * q1, four devices at the centre site
 XQ1A va va vss vss npn13G2 Nx=1

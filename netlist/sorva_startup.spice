@@ -6,11 +6,11 @@ XQDB det va vss vss npn13G2 Nx=1
 XQDC det va vss vss npn13G2 Nx=1
 XQDD det va vss vss npn13G2 Nx=1
 
-* reference, a half-scale copy of one mirror leg (4u/8u, twice the degeneration), switched
+* reference, a half-scale copy of one mirror leg (half width, twice the degeneration), switched
 * in while ready is low, so release needs half the leg current in q1; once released only the
 * keeper holds det, so the leg falls back only when the core has collapsed to zero
-XMREF nref pg sref vdd sg13_lv_pmos w=4u l=8u ng=1
-XRREF vdd sref vss rhigh w=0.5u l=92u
+XMREF nref pg sref vdd sg13_lv_pmos w=1.1u l=6.65u ng=1
+XRREF vdd sref vss rhigh w=0.5u l=67.6u
 XMHY det ready nref vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * keeper, about 20 nA, defines det while the core carries no current

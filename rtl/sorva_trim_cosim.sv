@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 // d_cosim maps the first node of each bracket list to the most significant bit
 module sorva_trim_cosim (
@@ -10,9 +10,11 @@ module sorva_trim_cosim (
     logic [4:0] trim, code, trim_q;
     logic       shift, comp_clk, comp_en, trim_done;
 
-    // The inputs are delayed by 1 ps because d_cosim sets their first values before any process has started,
-    // so a reset present from time zero would otherwise never be seen as an edge.
-    assign #1ps {trim_clk, trim_mode, pd, ready, dec, trim} = pins_in;
+    // The inputs are delayed by 1 ns because d_cosim sets their first values before any process has started,
+    // so a reset present from time zero would otherwise never be seen as an edge. The precision is 1 ns
+    // because ngspice may step back a few tens of picoseconds after the logic has advanced, and the shim
+    // reports a time reversal whenever such a step exceeds one tick.
+    assign #1 {trim_clk, trim_mode, pd, ready, dec, trim} = pins_in;
 
     assign pins_out = {code, shift, comp_clk, comp_en, trim_q, trim_done};
 
