@@ -43,39 +43,46 @@ let drop = drop + (abs(v(xladder.nh)) - drop) * (abs(v(xladder.nh)) gt drop)
 let switch_ohm = drop / current
 let low = v(vref)
 let up = v(ready) gt v(vdd) / 2
+let high = v(vdd)
+
+* each op opens a new plot, so the figures are carried in variables
+set switch_ohm = $&switch_ohm
+set low = $&low
+set up = $&up
+set high = $&high
 
 * codes 15, 16 and 31
-alterparam b0=1
-alterparam b1=1
-alterparam b2=1
-alterparam b3=1
-reset
+alter vb0 dc = $high
+alter vb1 dc = $high
+alter vb2 dc = $high
+alter vb3 dc = $high
 op
 let v15 = v(vref)
-alterparam b0=0
-alterparam b1=0
-alterparam b2=0
-alterparam b3=0
-alterparam b4=1
-reset
+set v15 = $&v15
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = 0
+alter vb4 dc = $high
 op
 let v16 = v(vref)
-alterparam b0=1
-alterparam b1=1
-alterparam b2=1
-alterparam b3=1
-reset
+set v16 = $&v16
+alter vb0 dc = $high
+alter vb1 dc = $high
+alter vb2 dc = $high
+alter vb3 dc = $high
 op
 let v31 = v(vref)
 
-let low = op1.low
-let up = op1.up
-let switch_ohm = op1.switch_ohm
-let v15 = op2.v15
-let v16 = op3.v16
+let low = $low
+let v15 = $v15
+let v16 = $v16
+let up = $up
+let switch_ohm = $switch_ohm
 let lsb = (v31 - low) / 31
 let step_lsb = (v16 - v15) / lsb
 let lsb_mv = lsb * 1e3
+echo "codes 0, 15, 16, 31: $&low $&v15 $&v16 $&v31 V"
 if v16 gt 0.55 and v16 lt 0.65 and up
   echo "switch_ohm = $&switch_ohm"
   echo "step_lsb = $&step_lsb"

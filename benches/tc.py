@@ -1,5 +1,6 @@
 """Box temperature coefficient of VREF after a trim search at 27 C on static codes."""
 
+import math
 import os
 import re
 import subprocess
@@ -34,13 +35,12 @@ Xstartup vdd 0 pg va pd ready sorva_startup
 Cload vref 0 2p
 
 .control
-option temp=27
 {search}
 alterparam shift=0
 reset
-op
-let trimmed = v(vref)
-let up = v(ready) gt v(vdd) / 2
+dc temp 27 27 1
+let trimmed = v(vref)[0]
+let up = v(ready)[0] gt v(vdd)[0] / 2
 echo "trimmed = $&trimmed"
 echo "ready = $&up"
 dc temp {first} {last} {step}
@@ -51,8 +51,8 @@ print v(vref)
 
 STEP = """alterparam b{bit}=1
 reset
-op
-let decision = v(vref)
+dc temp 27 27 1
+let decision = v(vref)[0]
 echo "trial {bit} = $&decision"
 if decision gt {target}
   alterparam b{bit}=0
@@ -78,15 +78,23 @@ def box_tc(volts, at_27):
     return (max(volts) - min(volts)) / (at_27 * span) * 1e6
 
 
+def number(text):
+    """A printed value; nan and inf fail here because max and min would pass over a nan."""
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"ngspice printed {text} where a number was expected")
+    return value
+
+
 def parse(log):
-    trials = {int(bit): float(value) for bit, value in re.findall(r"(?m)^trial (\d) = (\S+)", log)}
+    trials = {int(bit): number(value) for bit, value in re.findall(r"(?m)^trial (\d) = (\S+)", log)}
     trimmed = re.search(r"(?m)^trimmed = (\S+)", log)
     ready = re.search(r"(?m)^ready = (\S+)", log)
-    sweep = [float(value) for value in re.findall(r"(?m)^\d+\s+\S+\s+(\S+)\s*$", log)]
+    sweep = [number(value) for value in re.findall(r"(?m)^\d+\s+\S+\s+(\S+)\s*$", log)]
     if len(trials) != 5 or not trimmed or not ready or len(sweep) != len(TEMPERATURES):
         raise ValueError(f"incomplete ngspice output: {len(trials)} trials, {len(sweep)} sweep points")
     code = sum(1 << bit for bit, volts in trials.items() if volts <= TARGET)
-    return code, float(trimmed[1]), float(ready[1]) > 0.5, sweep
+    return code, number(trimmed[1]), number(ready[1]) > 0.5, sweep
 
 
 def main():
@@ -97,6 +105,10 @@ def main():
     (folder / "tc.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?im)^(error|.*timestep too small)", done.stdout + done.stderr):
         sys.exit(f"ngspice failed, see {folder / 'tc.log'}")
+
+    # a point that fell back to a short transient is not an operating point
+    if re.search(r"(?im)^note: transient op started", done.stdout + done.stderr):
+        sys.exit(f"an operating point did not converge, see {folder / 'tc.log'}")
     code, trimmed, ready, sweep = parse(done.stdout)
     print(f"code = {code}")
     if not (0.55 < trimmed < 0.65 and ready):

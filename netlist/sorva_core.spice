@@ -10,45 +10,45 @@ XRDA vdd sa vss rhigh w=0.5u l=33.8u
 XRDB vdd sb vss rhigh w=0.5u l=33.8u
 XRDC vdd sc vss rhigh w=0.5u l=33.8u
 
-* q1, four devices at the centre site
-XQ1A va va vss vss npn13G2 Nx=1
-XQ1B va va vss vss npn13G2 Nx=1
-XQ1C va va vss vss npn13G2 Nx=1
-XQ1D va va vss vss npn13G2 Nx=1
+* q1, four devices at the centre site, self-heating off as in the start-up detector
+XQ1A va va vss vss npn13G2 Nx=1 selft=0
+XQ1B va va vss vss npn13G2 Nx=1 selft=0
+XQ1C va va vss vss npn13G2 Nx=1 selft=0
+XQ1D va va vss vss npn13G2 Nx=1 selft=0
 
 * q2, 32 devices on the eight outer sites, ratio 8 to q1
-XQ2A01 ne ne vss vss npn13G2 Nx=1
-XQ2A02 ne ne vss vss npn13G2 Nx=1
-XQ2A03 ne ne vss vss npn13G2 Nx=1
-XQ2A04 ne ne vss vss npn13G2 Nx=1
-XQ2B01 ne ne vss vss npn13G2 Nx=1
-XQ2B02 ne ne vss vss npn13G2 Nx=1
-XQ2B03 ne ne vss vss npn13G2 Nx=1
-XQ2B04 ne ne vss vss npn13G2 Nx=1
-XQ2C01 ne ne vss vss npn13G2 Nx=1
-XQ2C02 ne ne vss vss npn13G2 Nx=1
-XQ2C03 ne ne vss vss npn13G2 Nx=1
-XQ2C04 ne ne vss vss npn13G2 Nx=1
-XQ2D01 ne ne vss vss npn13G2 Nx=1
-XQ2D02 ne ne vss vss npn13G2 Nx=1
-XQ2D03 ne ne vss vss npn13G2 Nx=1
-XQ2D04 ne ne vss vss npn13G2 Nx=1
-XQ2E01 ne ne vss vss npn13G2 Nx=1
-XQ2E02 ne ne vss vss npn13G2 Nx=1
-XQ2E03 ne ne vss vss npn13G2 Nx=1
-XQ2E04 ne ne vss vss npn13G2 Nx=1
-XQ2F01 ne ne vss vss npn13G2 Nx=1
-XQ2F02 ne ne vss vss npn13G2 Nx=1
-XQ2F03 ne ne vss vss npn13G2 Nx=1
-XQ2F04 ne ne vss vss npn13G2 Nx=1
-XQ2G01 ne ne vss vss npn13G2 Nx=1
-XQ2G02 ne ne vss vss npn13G2 Nx=1
-XQ2G03 ne ne vss vss npn13G2 Nx=1
-XQ2G04 ne ne vss vss npn13G2 Nx=1
-XQ2H01 ne ne vss vss npn13G2 Nx=1
-XQ2H02 ne ne vss vss npn13G2 Nx=1
-XQ2H03 ne ne vss vss npn13G2 Nx=1
-XQ2H04 ne ne vss vss npn13G2 Nx=1
+XQ2A01 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2A02 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2A03 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2A04 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2B01 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2B02 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2B03 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2B04 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2C01 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2C02 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2C03 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2C04 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2D01 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2D02 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2D03 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2D04 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2E01 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2E02 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2E03 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2E04 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2F01 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2F02 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2F03 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2F04 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2G01 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2G02 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2G03 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2G04 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2H01 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2H02 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2H03 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2H04 ne ne vss vss npn13G2 Nx=1 selft=0
 
 * r1 sets the ptat current, dvbe 54 mV over 144 kOhm
 XR1 vb ne vss rhigh w=0.5u l=44u

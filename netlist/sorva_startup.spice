@@ -1,10 +1,16 @@
 .subckt sorva_startup vdd vss pg va pd ready
 
 * detector, four npn13G2 at the current density of q1
-XQDA det va vss vss npn13G2 Nx=1
-XQDB det va vss vss npn13G2 Nx=1
-XQDC det va vss vss npn13G2 Nx=1
-XQDD det va vss vss npn13G2 Nx=1
+* self-heating is off in every npn13G2 here: at 0.1 uA it is under 1 mK, and the thermal node
+* stalls the solver at zero current
+XQDA col va vss vss npn13G2 Nx=1 selft=0
+XQDB col va vss vss npn13G2 Nx=1 selft=0
+XQDC col va vss vss npn13G2 Nx=1 selft=0
+XQDD col va vss vss npn13G2 Nx=1 selft=0
+
+* cascode, gate on va, so det swings alone; without it the operating point does not converge
+* once the saturated detector pulls det down
+XMCS det va col vss sg13_lv_nmos w=1u l=1u ng=1
 
 * reference, a half-scale copy of one mirror leg (half width, twice the degeneration), switched
 * in while ready is low, so release needs half the leg current in q1; once released only the
@@ -33,6 +39,7 @@ XMPU pg start vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * wire load, estimated from the floorplan
 XCWDET det vss cparasitic c=5f
+XCWCOL col vss cparasitic c=3f
 XCWRDY ready vss cparasitic c=5f
 XCWST start vss cparasitic c=3f
 

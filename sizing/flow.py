@@ -1,4 +1,5 @@
 import argparse
+import collections
 import json
 import math
 import sys
@@ -47,7 +48,9 @@ class Run:
         if saved is not None:
             for polarity in POLARITIES:
                 for corner in CORNER_NAMES:
-                    tables[polarity, corner] = read_table(Path(saved) / f"{polarity}_{corner}.csv")
+                    path = Path(saved) / f"{polarity}_{corner}.csv"
+                    tables[polarity, corner] = read_table(path)
+                    check_grid(tables[polarity, corner], path)
             return tables
         group = Group("global", GLOBAL_WIDTHS, GLOBAL_LENGTHS, GLOBAL_VDS[0], GLOBAL_VDS[1])
         for polarity in POLARITIES:
@@ -174,6 +177,16 @@ class Run:
             if result["feasible"] and coverage > 0:
                 break
         return record, last, point, tried
+
+
+def check_grid(table, path):
+    """A saved global sweep must hold every device at every drain setting, each with the same gate steps."""
+    counts = collections.Counter((row[1], row[2], round(row[4], 6)) for row in table)
+    expected = {(w, l, round(GLOBAL_VDS[0] * factor, 6))
+                for w in GLOBAL_WIDTHS for l in GLOBAL_LENGTHS for factor in GLOBAL_VDS[1]}
+    if set(counts) != expected or len(set(counts.values())) != 1:
+        raise SweepError(f"sweep table {path} is not the whole global grid of devices and drain settings, "
+                         f"so it is truncated or from another sweep")
 
 
 def centre_of(result):

@@ -123,6 +123,10 @@ def read_table(path, minimum_rows=20):
     lines = [line for line in text.split("\n") if line.strip() and not line.startswith("#")]
     if not lines:
         raise SweepError(f"sweep table {path} is empty")
+
+    # every row is written with its newline, so a cut inside the last number still shows here
+    if not text.endswith("\n"):
+        raise SweepError(f"sweep table {path} is truncated: its last line has no end")
     names = [field.split("[")[0] for field in lines[0].split(",")]
     if tuple(names) != COLUMNS:
         raise SweepError(f"sweep table {path} has columns {names}, expected {list(COLUMNS)}")
