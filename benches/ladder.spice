@@ -31,6 +31,8 @@ Xstartup vdd 0 pg va pd ready sorva_startup
 Cload vref 0 2p
 
 .control
+* a fallback transient operating point must outlast start-up and the bias low-pass
+optran 1 1 1 1u 400u 0
 * code 0 during the search: every switch closed
 op
 let current = i(vleg)

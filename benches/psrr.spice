@@ -18,6 +18,8 @@ Xstartup vdd 0 pg va pd ready sorva_startup
 Cload vref 0 2p
 
 .control
+* a fallback transient operating point must outlast start-up and the bias low-pass
+optran 1 1 1 1u 400u 0
 op
 let vout = v(vref)
 let up = v(ready) gt v(vdd) / 2
