@@ -48,9 +48,16 @@ if settle_pd gt settle_ramp
   let settle = settle_pd
 end
 
+* settling to 0.1 mV after the ramp, the wait before TRIM_MODE may rise
+let out_fine = (abs(v(vref) - vfinal_ramp) gt 1e-4) * (time lt 150e-6)
+let fine = (vecmax(out_fine * time) - 1e-6) * 1e6
+
 * figure only from a live circuit
 let alive_ramp = vfinal_ramp gt 0.55 and vfinal_ramp lt 0.65 and ramp_ready gt 0
 let alive_pd = vfinal_pd gt 0.55 and vfinal_pd lt 0.65 and pd_ready gt 0
+if alive_ramp
+  echo "fine_us = $&fine"
+end
 if alive_ramp and alive_pd
   echo "settle_us = $&settle"
 else
