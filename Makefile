@@ -1,7 +1,7 @@
 RTL_SOURCES := rtl/sorva_trim.sv rtl/sorva_trim_cosim.sv
 CONFIG := signoff/sorva.toml
 
-.PHONY: all rtl trim test unit signoff sizing ladder leakage clean
+.PHONY: all rtl trim test unit signoff sizing ladder leakage plots clean
 
 all: trim
 
@@ -35,3 +35,7 @@ leakage:
 
 clean:
 	rm -rf build
+
+# datasheet plots from plain-corner runs of the schematic
+plots: rtl
+	python3 doc/plots.py

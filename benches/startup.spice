@@ -25,7 +25,13 @@ Cload vref 0 2p
 
 .control
 save v(vref) v(ready) v(vdd)
+* with the default charge tolerance gear stops with a timestep too small in q1 on some
+* mismatch samples, near 0.5 V of the ramp or at release after power-down
+option chgtol=1e-16
 tran 20n 320u 0 100n
+
+* waveform for the datasheet plot
+wrdata startup_wave.txt v(vref) v(ready)
 
 * final values of the two phases
 meas tran vfinal_ramp avg v(vref) from=130u to=150u
@@ -48,18 +54,22 @@ if settle_pd gt settle_ramp
   let settle = settle_pd
 end
 
-* settling to 0.1 mV after the ramp, the wait before TRIM_MODE may rise
-let out_fine = (abs(v(vref) - vfinal_ramp) gt 1e-4) * (time lt 150e-6)
-let fine = (vecmax(out_fine * time) - 1e-6) * 1e6
+* settling to 0.1 mV, which bounds the wait before the first trim decision
+let fine_out_ramp = (abs(v(vref) - vfinal_ramp) gt 1e-4) * (time lt 150e-6)
+let fine_out_pd = (abs(v(vref) - vfinal_pd) gt 1e-4) * (time gt 170e-6)
+let fine_ramp = (vecmax(fine_out_ramp * time) - 1e-6) * 1e6
+let fine_pd = (vecmax(fine_out_pd * time) - 170e-6) * 1e6
+let fine = fine_ramp
+if fine_pd gt fine_ramp
+  let fine = fine_pd
+end
 
 * figure only from a live circuit
 let alive_ramp = vfinal_ramp gt 0.55 and vfinal_ramp lt 0.65 and ramp_ready gt 0
 let alive_pd = vfinal_pd gt 0.55 and vfinal_pd lt 0.65 and pd_ready gt 0
-if alive_ramp
-  echo "fine_us = $&fine"
-end
 if alive_ramp and alive_pd
   echo "settle_us = $&settle"
+  echo "fine_us = $&fine"
 else
   echo "dead circuit: vref $&vfinal_ramp and $&vfinal_pd V, ready at $&ramp_ready and $&pd_ready s"
 end

@@ -5,11 +5,12 @@ Sorva production trim at 27 C with the trim FSM in the loop
 Vsupply supply 0 pwl(0 0 1u 0 11u {vdd})
 Rsupply supply vdd 10
 
-* tester: 600 mV target, trim mode from 70 us to 420 us, 25 kHz clock from 60 us
+* tester: 600 mV target, 25 kHz clock from 60 us, trim mode from 115 us to 465 us, which is
+* the datasheet's 100 us after VDD is in range
 Vtarget target 0 0.6
 Rtarget target vtgt 1k
 Ctarget vtgt 0 5p
-Vmode mode 0 pwl(0 0 70u 0 70.1u {vdd} 420u {vdd} 420.1u 0)
+Vmode mode 0 pwl(0 0 115u 0 115.1u {vdd} 465u {vdd} 465.1u 0)
 Rmode mode trim_mode 1k
 Vclock clock 0 pulse(0 {vdd} 60u 100n 100n 19.9u 40u)
 Rclock clock trim_clk 1k
@@ -39,19 +40,19 @@ Cload vref 0 2p
 
 .control
 save v(vref) v(trim_done) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-tran 50n 470u 0 200n
+tran 50n 515u 0 200n
 
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let done = -1
-meas tran done when v(trim_done)=$&half rise=1 from=70u to=420u
-meas tran vout avg v(vref) from=465u to=470u
-meas tran bit0 find v(trim0) at=470u
-meas tran bit1 find v(trim1) at=470u
-meas tran bit2 find v(trim2) at=470u
-meas tran bit3 find v(trim3) at=470u
-meas tran bit4 find v(trim4) at=470u
+meas tran done when v(trim_done)=$&half rise=1 from=115u to=465u
+meas tran vout avg v(vref) from=510u to=515u
+meas tran bit0 find v(trim0) at=515u
+meas tran bit1 find v(trim1) at=515u
+meas tran bit2 find v(trim2) at=515u
+meas tran bit3 find v(trim3) at=515u
+meas tran bit4 find v(trim4) at=515u
 let code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half)
-let done_us = (done - 70e-6) * 1e6
+let done_us = (done - 115e-6) * 1e6
 
 * figures only from a live circuit that finished its trim
 if vout gt 0.55 and vout lt 0.65 and done gt 0

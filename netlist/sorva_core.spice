@@ -1,14 +1,15 @@
 .subckt sorva_core vdd vss pg va vb vref pd
 
 * mirror legs, 1 uA each, sized by the robust sizing flow for 0.33 % leg mismatch
-XMPA va pg sa vdd sg13_lv_pmos w=2.2u l=6.65u ng=1
-XMPB vb pg sb vdd sg13_lv_pmos w=2.2u l=6.65u ng=1
-XMPC vref pg sc vdd sg13_lv_pmos w=2.2u l=6.65u ng=1
+XMPA va pg sa vdd sg13_lv_pmos w=2.15u l=6.85u ng=1
+XMPB vb pg sb vdd sg13_lv_pmos w=2.15u l=6.85u ng=1
+XMPC vref pg sc vdd sg13_lv_pmos w=2.15u l=6.85u ng=1
 
 * source degeneration, 100 kOhm, 0.1 V at 1 uA, cuts the pmos mismatch by 1 + gm R
-XRDA vdd sa vss rhigh w=0.5u l=33.8u
-XRDB vdd sb vss rhigh w=0.5u l=33.8u
-XRDC vdd sc vss rhigh w=0.5u l=33.8u
+* 2 um wide, because at 0.5 um its own mismatch put 7 mV into the untrimmed vref sigma
+XRDA vdd sa vss rhigh w=2u l=140.7u
+XRDB vdd sb vss rhigh w=2u l=140.7u
+XRDC vdd sc vss rhigh w=2u l=140.7u
 
 * q1, four devices at the centre site, self-heating off as in the start-up detector
 XQ1A va va vss vss npn13G2 Nx=1 selft=0
@@ -50,8 +51,8 @@ XQ2H02 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2H03 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2H04 ne ne vss vss npn13G2 Nx=1 selft=0
 
-* r1 sets the ptat current, dvbe 54 mV over 144 kOhm
-XR1 vb ne vss rhigh w=0.5u l=44u
+* r1 sets the ptat current, dvbe 54 mV over 143 kOhm; 1 um wide to halve its mismatch
+XR1 vb ne vss rhigh w=1u l=96.5u
 
 * r2 sets the ctat current; r2/r1 = 7.1 flattens vref from 0 to 85 C
 XR2A va vss vss rhigh w=0.5u l=312u

@@ -1,22 +1,28 @@
 .subckt sorva_startup vdd vss pg va pd ready
 
-* detector, four npn13G2 at the current density of q1
+* detector, eight npn13G2 at the current density of q1, so it sinks twice the q1 current
 * self-heating is off in every npn13G2 here: at 0.1 uA it is under 1 mK, and the thermal node
 * stalls the solver at zero current
 XQDA col va vss vss npn13G2 Nx=1 selft=0
 XQDB col va vss vss npn13G2 Nx=1 selft=0
 XQDC col va vss vss npn13G2 Nx=1 selft=0
 XQDD col va vss vss npn13G2 Nx=1 selft=0
+XQDE col va vss vss npn13G2 Nx=1 selft=0
+XQDF col va vss vss npn13G2 Nx=1 selft=0
+XQDG col va vss vss npn13G2 Nx=1 selft=0
+XQDH col va vss vss npn13G2 Nx=1 selft=0
 
-* cascode, gate on va, so det swings alone; without it the operating point does not converge
-* once the saturated detector pulls det down
-XMCS det va col vss sg13_lv_nmos w=1u l=1u ng=1
+* cascode, gate on va, so det swings alone and the operating point converges once det is low
+* long and wide for a low threshold in weak inversion, which keeps col near 0.35 V and the
+* detectors out of saturation while det is high
+XMCS det va col vss sg13_lv_nmos w=20u l=10u ng=1
 
-* reference, a half-scale copy of one mirror leg (half width, twice the degeneration), switched
-* in while ready is low, so release needs half the leg current in q1; once released only the
-* keeper holds det, so the leg falls back only when the core has collapsed to zero
-XMREF nref pg sref vdd sg13_lv_pmos w=1.1u l=6.65u ng=1
-XRREF vdd sref vss rhigh w=0.5u l=67.6u
+* reference, a quarter-scale copy of one mirror leg, switched in while ready is low
+* q1 carries 26 to 35 % of a leg at the final point, so eight detectors pass a quarter leg at
+* about 80 % of the final current, above the dead band; once released only the keeper holds det,
+* and the leg pulls again only when the core has collapsed
+XMREF nref pg sref vdd sg13_lv_pmos w=0.55u l=6.85u ng=1
+XRREF vdd sref vss rhigh w=0.5u l=123.4u
 XMHY det ready nref vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * keeper, about 20 nA, defines det while the core carries no current
@@ -34,7 +40,7 @@ XMS2P start pd n2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XMS1N start ready vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMS2N start pd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 
-* pull-down on pg, strong enough to override the amplifier output stage
+* pull-down on pg
 XMPU pg start vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * wire load, estimated from the floorplan

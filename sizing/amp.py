@@ -23,6 +23,8 @@ OFFSET_SIGMA = 0.6
 PELGROM = {"n": 3.9, "p": 2.2}
 LEG_CURRENT = 1.0
 DEGENERATION = 0.1
+# the kit's rhigh mismatch (5 % um) on a 0.5 um degeneration gave 7 mV of untrimmed VREF sigma
+DEGENERATION_W = 2.0
 RHIGH_SLOW = 1700.0 / 1360.0
 LEG_SIGMA = 2.0 / 600.0
 LOAD = 600.0
@@ -30,12 +32,13 @@ MARGIN = 0.05
 JUNCTION = 1.0
 
 # passives
-RHIGH_SHEET, RHIGH_W, RHIGH_DW, RHIGH_CONTACT = 1360.0, 0.5, 0.04, 160.0
+RHIGH_SHEET, RHIGH_W, RHIGH_DW, RHIGH_CONTACT = 1360.0, 0.5, 0.08, 320.0
 RPPD_SHEET, RPPD_W, RPPD_DW, RPPD_CONTACT = 260.0, 0.5, -0.006, 70.0
 MIM_AREA, MIM_EDGE = 1.5, 0.04
 
 # estimated wire loads in fF, from route length at about 0.1 fF/um
-WIRES = {"x": 10.0, "y": 5.0, "tail": 5.0, "nb": 10.0, "pgf": 5.0, "sb": 2.0, "se": 2.0, "cz": 3.0}
+WIRES = {"x": 10.0, "y": 5.0, "tail": 5.0, "nb": 10.0, "pgf": 5.0, "sb": 2.0, "se": 2.0, "cz": 3.0,
+         "park": 2.0, "parkb": 2.0}
 
 # device -> polarity, width, length and current variables (current as a monomial of variables)
 DEVICES = {
@@ -215,8 +218,8 @@ def snap(value, grid):
     return max(grid, round(value / grid) * grid)
 
 
-def rhigh_length(megohm):
-    return snap((megohm * 1e6 - RHIGH_CONTACT) * (RHIGH_W - RHIGH_DW) / RHIGH_SHEET, 0.1)
+def rhigh_length(megohm, width=RHIGH_W):
+    return snap((megohm * 1e6 - RHIGH_CONTACT) * (width - RHIGH_DW) / RHIGH_SHEET, 0.1)
 
 
 def rppd_length(kilohm):
@@ -248,7 +251,11 @@ def drawn(values):
         "XM9": mos(p, values["w_mirror"] * i_bias / LEG_CURRENT, values["l_mirror"]),
         "XM10": mos(p, 1.0, 0.13),
         "XM11": mos(n, 0.5, 0.5),
-        "XM12": mos(n, 0.5, 0.5),
+        "XM12": mos(p, 0.5, 0.5),
+        "XM13": mos(n, 0.5, 20.0),
+        "XM14": mos(p, 0.15, 80.0),
+        "XM15": mos(p, 0.15, 2.0),
+        "XM16": mos(n, 0.15, 2.0),
         "XR1": {"model": "rhigh", "w": RHIGH_W, "l": round(rhigh_length(DEGENERATION / i_bias), 1)},
         "XR2": {"model": "rhigh", "w": RHIGH_W, "l": round(rhigh_length(values["r_filter"]), 1)},
         "XR3": {"model": "rppd", "w": RPPD_W, "l": round(rppd_length(values["r_zero"]), 1)},
@@ -259,7 +266,8 @@ def drawn(values):
     }
     mirror = {
         "XM": mos(p, values["w_mirror"], values["l_mirror"]),
-        "XR": {"model": "rhigh", "w": RHIGH_W, "l": round(rhigh_length(DEGENERATION / LEG_CURRENT), 1)},
+        "XR": {"model": "rhigh", "w": DEGENERATION_W,
+               "l": round(rhigh_length(DEGENERATION / LEG_CURRENT, DEGENERATION_W), 1)},
     }
     return devices, mirror
 
@@ -290,7 +298,11 @@ def netlist(devices):
         f"XM9 nb pgf sb vdd sg13_lv_pmos {d['XM9']}",
         f"XM8 nb nb vss vss sg13_lv_nmos {d['XM8']}",
         f"XM11 nb pd vss vss sg13_lv_nmos {d['XM11']}",
-        f"XM12 x pd vss vss sg13_lv_nmos {d['XM12']}",
+        f"XM12 x parkb vdd vdd sg13_lv_pmos {d['XM12']}",
+        f"XM13 park nb vss vss sg13_lv_nmos {d['XM13']}",
+        f"XM14 park vss vdd vdd sg13_lv_pmos {d['XM14']}",
+        f"XM15 parkb park vdd vdd sg13_lv_pmos {d['XM15']}",
+        f"XM16 parkb park vss vss sg13_lv_nmos {d['XM16']}",
     ]
     lines += [f"XCw_{net} {net} vss cparasitic c={c:g}f" for net, c in WIRES.items()]
     lines.append(".ends sorva_amp")

@@ -1,0 +1,67 @@
+"""Writes the datasheet plots from sign-off simulations of the schematic (make plots)."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import tc  # noqa: E402
+
+CONFIG = "signoff/sorva.toml"
+RUNS = ROOT / "build" / "signoff"
+
+
+def simulate(bench, corner):
+    """One plain-corner run; the bench's folder is emptied by the next run, so read it at once."""
+    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
+                   cwd=ROOT, check=True, capture_output=True)
+    folders = sorted((RUNS / f"sorva.sim.{bench}" / "spec" / bench).glob(f"{corner}*"))
+    if len(folders) != 1:
+        sys.exit(f"expected one run folder for {bench} at {corner}, found {len(folders)}")
+    return folders[0]
+
+
+def temperature_plot():
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in ("tt", "slow", "fast"):
+        folder = simulate("tc", corner)
+        code, trimmed, ready, sweep = tc.parse((folder / "tc.log").read_text())
+        if not ready:
+            sys.exit(f"tc at {corner}: the core did not start")
+        label = f"{corner}, code {code}, {tc.box_tc(sweep, trimmed):.0f} ppm/C"
+        axes.plot(list(tc.TEMPERATURES), np.array(sweep) * 1e3, marker=".", label=label)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("VREF (mV)")
+    axes.set_title("VREF after a 27 C trim, schematic")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "vref_temperature.png")
+
+
+def startup_plot():
+    folder = simulate("startup", "tt")
+    data = np.loadtxt(folder / "startup_wave.txt")
+    time, vref, ready = data[:, 0] * 1e6, data[:, 1], data[:, 3]
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot(time, vref * 1e3, label="VREF")
+    axes.plot(time, ready / ready.max() * 600, label="ready (scaled)", alpha=0.6)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("mV")
+    axes.set_title("Start-up at tt, PD high from 150 to 170 us")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "startup.png")
+
+
+if __name__ == "__main__":
+    temperature_plot()
+    startup_plot()

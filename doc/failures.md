@@ -1,0 +1,55 @@
+# Design failures
+
+Each entry is a failure met while building Sorva, with its cause and the fix taken. Runs are `signoff sim signoff/sorva.toml BENCH --corner CORNER` on the schematic unless stated.
+
+## Start-up leg oscillated with a quarter-copy hold threshold
+
+The first start-up leg compared the detector current with a quarter-scale copy of a mirror leg both before and after release. Near the release point the copy and the detector traded places on every cycle of the loop's settling, and the leg pulled pg again each time. The hold threshold is now the keeper alone (about 20 nA), so once released the leg comes back only when the core has collapsed to zero current.
+
+## Trim logic stopped on time reversals
+
+The trim bench at tt printed `Error: time reversal` from the Icarus shim at most clock edges. ngspice stepped back by 30 to 40 ps after the logic had advanced, and with a 1 ps time precision each step back was more than one tick. The logic now runs with a 1 ns precision and a 1 ns input delay, and the trim bench runs clean (VREF 0.599924 V, code 17).
+
+## Operating points fell back to a short transient
+
+The tc bench at tt reported 1322 ppm/C, and PSRR read 44.5 dB where the same circuit gives 63 dB. Newton and gmin stepping failed on the whole circuit, so ngspice took its 10 us transient operating point, which leaves the 7 us bias low-pass of the amplifier unsettled. Two causes were found. The npn13G2 self-heating node stalled the solver, so self-heating is turned off (`selft=0`), which changes the device temperature by under 1 mK at 0.1 uA. The start-up detector saturates once released and pulled det down with no bound, so a cascode with its gate on va now sits between the detector and det. The operating point now converges by gmin stepping, and tc.py fails when any point falls back to a transient.
+
+## The trim search in tc read a wrong operating point
+
+With `option temp=27` followed by `reset` the search and the temperature sweep disagreed by up to 70 mV. Each step of the search is now a one-point `dc temp 27 27 1`, which sets the temperature explicitly at every corner.
+
+## Ladder step read with the wrong sign
+
+The ladder bench read its codes back through plot names (`op2.v15`) and reported a step of -1.05 LSB from code 15 to 16. Each `op` opens a new plot, and the plot numbers shifted. The figures are now carried in control variables, and the step reads +1.04 LSB at tt.
+
+## Nominal sizing point failed the oracle
+
+The first nominal geometric program put the tail, sink and bias devices out of saturation at the slow corner and the unity-gain frequency above its window. The fitted monomials were optimistic where the sweep was sparse. The robust sets and two rounds of range refinement removed the saturation failures. The point taken is the first robust point that passed every oracle check (coverage 0.95, eighth iteration).
+
+## Restart after power-down oscillated
+
+Started from a 10 us supply ramp the core settled, but after a power-down pulse the startup bench stopped with 'timestep too small' at tt and at fast (slow passed). Three causes were found, one under the other.
+
+- During power-down pg and the amplifier's bias low-pass (3.9 MOhm, 1.9 pF) sit at VDD, and the power-down switch held x low, so the second stage was fully on when PD fell. The start-up leg pulled pg down against it, the Miller capacitor dragged x down with pg, and on release the second stage threw pg back to VDD before the bias had followed. The core collapsed and the leg pulled again, a relaxation oscillation.
+- With four detectors against a half-scale reference, release needed q1 to carry half a leg. Q1 carries 26 to 35 % of a leg at the final point, so release happened only on an overshoot, which set the amplifier against the leg every time.
+- The 1 um cascode over the detectors left col near 0.1 V, so the detectors saturated and undercounted.
+
+Attempts, each a deck of its own at one corner outside CI, then at the corners and the crossings:
+
+1. A 1 pF capacitor on det to slow release and re-trigger. No change at tt.
+2. A series switch and a pull-down that park the bias low-pass at VSS in power-down, with eight detectors. The ramp itself then failed at 11.8 us, because the low-pass rode up with VDD through its capacitor.
+3. A diode from pgf to pg, so the bias follows a large fall of pg. The ramp improved (to 0.1 mV in 36.7 us at tt against 58.9 us), but release after power-down still oscillated, as the second stage was still driven against the leg.
+4. A weaker pull-down (0.3 um by 8 um). The leg could no longer overcome the second stage after power-down, and pg stayed at VDD.
+5. Eight detectors against a quarter-scale reference, a 20 um by 10 um cascode, and a switch in the second stage's source opened while the bias is absent. This passed tt, slow and fast and the slow corner at 85 C, but failed fast at 0 C and 1.32 V. There the switch only stopped the pull-up, x still followed pg down, and R2 lifted pg toward the bias node, which sat near VDD. The switch also cost the amplifier 0.7 degrees of its own phase margin, enough to fail the sizing oracle.
+
+The fix taken keeps the detector changes of attempt 5 and parks x instead. A copy of the bias current against a 20 nA keeper holds x at VDD while the bias is absent, so the second stage is off while the leg pulls and x starts from VDD when the bias arrives. The park also covers power-down, which removed the old switch that pulled x low. On the plain corners and at the four crossings of slow at 85 C and fast at 0 C with 1.14 and 1.32 V the startup bench passes. The figures are in the datasheet.
+
+## Start-up runs stopped in the simulator on mismatch samples
+
+With the fix above, the mismatch rows of the startup bench lost 3 of 30 runs to 'timestep too small' in q1 under gear: one near 0.5 V of the ramp (fast, 0 C, 1.14 V) and two just after release from power-down. The same decks ran through with the trapezoidal rule, but then 4 other samples stopped, and a larger iteration limit changed nothing. A charge tolerance of 1e-16 C under gear ran 5 of the 6 failing decks, so the startup bench uses it. A weaker pull-down (0.3 um by 2 um) also cleared two of them but put the tc bench's operating point at tt into a wrong state (1280 ppm/C), so it was dropped.
+
+One run stays open: fast, 0 C, 1.32 V, seed 1. After power-down the leg releases 0.3 us after PD falls, with the core near five times its final current. The bias low-pass is still near VDD, so the parked amplifier cannot hold pg, R2 lifts pg, and the core current falls until the leg pulls again 2.4 us later, where the run stops. The other nine runs of that row settle in 17.5 to 18.3 us. A cure needs the bias node brought near its working level before release without a current path in power-down, and it is on the pending list.
+
+## Comparator bench stopped near balance
+
+The comp bench found the offset by bisection, with `alterparam` and `reset` between transients. Once the target came within about 0.1 mV of balance, every later transient stopped with 'timestep too small' on inp at a clock edge, and the sigma read 0.77 mV at tt. The same step run alone in a fresh deck finished. The target is now moved with `alter` on its source, which needs no reset, and the bench integrates by the trapezoidal rule with a charge tolerance of 1e-16 C, since both gear and the default tolerance still stopped at a clock edge in 2 of 60 mismatch runs. The sigma over 20 samples is 0.32 mV at tt.
