@@ -38,8 +38,8 @@ figure names another run. Nothing here has been run on a drawn or extracted core
        were widened once the untrimmed run showed rhigh mismatch as the largest term (7.1 mV from
        the 0.5 um degeneration alone).
      - untrimmed_sigma (30 samples); vref_trimmed_mismatch (10 samples at each corner)
-     - Untrimmed sigma 10.5 mV against the 7 mV the plan expected, with HBT 5.7 mV and MOS 4.5 mV
-       in 12-sample splits outside CI. All 30 trimmed samples within 598.69 to 601.06 mV.
+     - Untrimmed sigma 10.1 mV against the 7 mV the plan expected, with HBT 5.7 mV and MOS 4.5 mV
+       in 12-sample splits outside CI. All 30 trimmed samples within 598.97 to 601.38 mV.
    * - 3
      - Below about 40 % of its current the core's va - vb is under the amplifier offset, so a
        start-up that releases on any current lets samples collapse or hang.
@@ -47,7 +47,7 @@ figure names another run. Nothing here has been run on a drawn or extracted core
      - Eight npn13G2 at va against a quarter-scale copy of a mirror leg. Release comes at about
        80 % of the final current, and the copy is switched out once released.
      - startup on 5 mismatch seeds at slow and at fast (row startup_mismatch)
-     - 37.9 to 38.2 us at slow, 18.5 to 18.7 us at fast (limit 100 us).
+     - 37.9 to 38.5 us at slow, 18.4 to 18.7 us at fast (limit 100 us).
    * - 4
      - The last decision and TRIM_DONE on one edge let a tester store the trial bit.
      - serious
@@ -69,7 +69,7 @@ figure names another run. Nothing here has been run on a drawn or extracted core
      - Bias copies take pg through a 3.9 MOhm, 2 pF low-pass, and the margin is designed on the
        whole return ratio.
      - loop bench (Tian probe between ea_out and pg)
-     - Phase margin 83.0, 82.4 and 83.6 degrees at 105, 87 and 117 kHz. Bias pole 17.9 kHz in the
+     - Phase margin 82.9, 82.4 and 83.5 degrees at 106, 87 and 117 kHz. Bias pole 17.9 kHz in the
        sizing oracle.
    * - 7
      - A tap-select tree at 0.6 V on 1.14 V has switches of hundreds of kOhm, so VREF misses
@@ -110,9 +110,12 @@ figure names another run. Nothing here has been run on a drawn or extracted core
      - serious
      - The release compares the current of npn13G2 detectors at va with a copy of a mirror leg, so
        it is a ratio of currents and tracks VBE by construction.
-     - rows startup_slow_hot and startup_fast_cold, 5 seeds at 1.14 and 1.32 V each
-     - Slow at 85 C: 34.1 to 36.1 us in all 10 runs. Fast at 0 C: 17.5 to 18.3 us in 9 runs, and
-       one run (1.32 V, seed 1) stops in 'timestep too small' after power-down (pending).
+       In power-down a transmission gate holds the amplifier's bias low-pass at its working
+       level, which cured the last failing restart.
+     - rows startup_slow_hot and startup_fast_cold, and the same two crossings with PD held high
+       through the ramp (startup_pd bench), 5 seeds at 1.14 and 1.32 V each
+     - Slow at 85 C: 34.2 to 36.2 us, and 30.0 to 31.5 us from PD. Fast at 0 C: 17.5 to 18.4 us,
+       and 14.7 to 15.7 us from PD. All 40 runs settle.
    * - 13
      - Code 15 has one closed switch in series and code 16 four, so the centre step is one unit plus
        3 Ron and the rounding error grows by 4 Ron I.
@@ -127,6 +130,7 @@ figure names another run. Nothing here has been run on a drawn or extracted core
      - serious
      - The datasheet requires TRIM_MODE to stay low for 100 us after VDD is in range or PD falls,
        so the first decision falls at least 160 us after. The trim bench follows that rule.
-     - row startup_settled_for_trim: VREF within 0.1 mV after the ramp and after power-down, at
-       most 150 us
-     - 45.3, 62.7 and 33.3 us.
+     - rows startup_settled_for_trim (after the ramp and after a power-down pulse) and
+       startup_from_power_down_settled_for_trim (PD held high through the ramp): VREF within
+       0.1 mV, at most 150 us
+     - 44.2, 62.7 and 33.5 us; from PD 44.7, 62.5 and 28.4 us.

@@ -2,9 +2,9 @@
 
 * sizes from the robust sizing result; a test holds them to it
 
-* input pair, 0.24 uA each; 314 um2 for 0.6 mV offset sigma with the loads
-XM1 x inp tail vss sg13_lv_nmos w=25.7u l=12.2u ng=1
-XM2 y inn tail vss sg13_lv_nmos w=25.7u l=12.2u ng=1
+* input pair, 0.24 uA each; 311 um2 for 0.6 mV offset sigma with the loads
+XM1 x inp tail vss sg13_lv_nmos w=25.7u l=12.1u ng=1
+XM2 y inn tail vss sg13_lv_nmos w=25.7u l=12.1u ng=1
 
 * mirror load, short enough for a first-stage gain of at least 30
 XM3 x y vdd vdd sg13_lv_pmos w=6.05u l=3.55u ng=1
@@ -18,12 +18,16 @@ XM6 out x vdd vdd sg13_lv_pmos w=12.15u l=3.55u ng=1
 XM7 out nb vss vss sg13_lv_nmos w=0.5u l=20u ng=1
 
 * miller capacitor, 4 pF, with a 94 kOhm nulling resistor for the right-half-plane zero
-XR3 x cz vss rppd w=0.5u l=182.7u
+XR3 x cz vss rppd w=0.5u l=182.8u
 XC1 cz out cap_cmim w=51.5u l=51.5u
 
 * bias low-pass, 3.9 MOhm and 2 pF, a decade below the loop crossover, so the
 * bias copies of pg cannot close a positive loop through the output stage
-XR2 pg pgf vss rhigh w=0.5u l=1197.3u
+* the transmission gate opens in power-down, so the capacitor keeps the bias gate voltage for
+* the restart; the nmos half conducts while the start-up leg holds pg low, where the pmos is off
+XM17 pg pd pgs vdd sg13_lv_pmos w=1u l=2u ng=1
+XM18 pg pdb pgs vss sg13_lv_nmos w=1u l=2u ng=1
+XR2 pgs pgf vss rhigh w=0.5u l=1197.3u
 XC2 pgf vdd cap_cmim w=36.6u l=36.6u
 
 * bias copy of one core leg at 0.81 uA, same length and current density as the mirror
@@ -35,8 +39,12 @@ XM8 nb nb vss vss sg13_lv_nmos w=0.85u l=20u ng=1
 * power-down, bias off
 XM11 nb pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 
+* power-down inverter for the transmission gate, minimum width, no static current
+XM19 pdb pd vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+XM20 pdb pd vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+
 * second stage parked while the bias is absent
-* after power-down the bias low-pass still sits near vdd, and a free x follows pg down through
+* after a supply ramp the bias low-pass still sits near vdd, and a free x follows pg down through
 * the miller capacitor while the start-up leg pulls, so the second stage would throw pg back up
 * on release; x is held at vdd until the bias copy outweighs the 20 nA keeper
 XM12 x parkb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
@@ -56,5 +64,7 @@ XCWSE se vss cparasitic c=2f
 XCWCZ cz vss cparasitic c=3f
 XCWPARK park vss cparasitic c=2f
 XCWPARKB parkb vss cparasitic c=2f
+XCWPGS pgs vss cparasitic c=2f
+XCWPDB pdb vss cparasitic c=2f
 
 .ends sorva_amp

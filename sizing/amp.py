@@ -38,7 +38,7 @@ MIM_AREA, MIM_EDGE = 1.5, 0.04
 
 # estimated wire loads in fF, from route length at about 0.1 fF/um
 WIRES = {"x": 10.0, "y": 5.0, "tail": 5.0, "nb": 10.0, "pgf": 5.0, "sb": 2.0, "se": 2.0, "cz": 3.0,
-         "park": 2.0, "parkb": 2.0}
+         "park": 2.0, "parkb": 2.0, "pgs": 2.0, "pdb": 2.0}
 
 # device -> polarity, width, length and current variables (current as a monomial of variables)
 DEVICES = {
@@ -252,6 +252,10 @@ def drawn(values):
         "XM10": mos(p, 1.0, 0.13),
         "XM11": mos(n, 0.5, 0.5),
         "XM12": mos(p, 0.5, 0.5),
+        "XM17": mos(p, 1.0, 2.0),
+        "XM18": mos(n, 1.0, 2.0),
+        "XM19": mos(p, 0.15, 1.0),
+        "XM20": mos(n, 0.15, 1.0),
         "XM13": mos(n, 0.5, 20.0),
         "XM14": mos(p, 0.15, 80.0),
         "XM15": mos(p, 0.15, 2.0),
@@ -291,7 +295,11 @@ def netlist(devices):
         f"XM7 out nb vss vss sg13_lv_nmos {d['XM7']}",
         f"XR3 x cz vss rppd {d['XR3']}",
         f"XC1 cz out cap_cmim {d['XC1']}",
-        f"XR2 pg pgf vss rhigh {d['XR2']}",
+        f"XM17 pg pd pgs vdd sg13_lv_pmos {d['XM17']}",
+        f"XM18 pg pdb pgs vss sg13_lv_nmos {d['XM18']}",
+        f"XM19 pdb pd vdd vdd sg13_lv_pmos {d['XM19']}",
+        f"XM20 pdb pd vss vss sg13_lv_nmos {d['XM20']}",
+        f"XR2 pgs pgf vss rhigh {d['XR2']}",
         f"XC2 pgf vdd cap_cmim {d['XC2']}",
         f"XM10 se pd vdd vdd sg13_lv_pmos {d['XM10']}",
         f"XR1 se sb vss rhigh {d['XR1']}",

@@ -38,17 +38,20 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | VREF after trim | 600 mV ± 3 mV | 599.73 mV (code 18) | 599.39 mV (code 20) | 600.33 mV (code 15) | trim |
-| VREF after trim, 10 samples a corner | 600 mV ± 3 mV | 599.17 to 600.63 mV | 599.29 to 600.68 mV | 598.69 to 601.06 mV | trim |
+| VREF after trim, 10 samples a corner | 600 mV ± 3 mV | 599.37 to 601.04 mV | 598.97 to 601.01 mV | 599.56 to 601.38 mV | trim |
 | Box TC, 0 to 85 C | 100 ppm/C, 60 at tt | 19.1 ppm/C | 42.6 ppm/C | 19.5 ppm/C | tc |
 | Supply current, comparator idle | 9 uA at tt (5 uA stretch) | 4.90 uA | | | idd |
-| PSRR at 1 kHz | 40 dB | 62.0 dB | 61.4 dB | 53.2 dB | psrr |
-| Loop phase margin | 55 deg | 83.0 deg | 82.4 deg | 83.6 deg | loop |
-| Start-up to 1 %, ramp then power-down | 100 us | 25.6 us | 38.1 us | 18.6 us | startup |
-| Start-up, 5 samples (own row) | 100 us | | 38.2 us | 18.7 us | startup |
-| Start-up at slow 85 C and fast 0 C, 1.14 and 1.32 V, 5 samples each (own rows) | 100 us | | 36.1 us | 18.3 us in 9 of 10, one run open | startup |
-| Settling to 0.1 mV before the first trim decision (own row) | 150 us | 45.3 us | 62.7 us | 33.3 us | startup |
+| PSRR at 1 kHz | 40 dB | 61.9 dB | 61.4 dB | 53.2 dB | psrr |
+| Loop phase margin | 55 deg | 82.9 deg | 82.4 deg | 83.5 deg | loop |
+| Start-up to 1 %, ramp then power-down | 100 us | 25.7 us | 38.1 us | 18.7 us | startup |
+| Start-up, 5 samples (own row) | 100 us | | 38.5 us | 18.7 us | startup |
+| Start-up at slow 85 C and fast 0 C, 1.14 and 1.32 V, 5 samples each (own rows) | 100 us | | 36.2 us | 18.4 us | startup |
+| Settling to 0.1 mV before the first trim decision (own row) | 150 us | 44.2 us | 62.7 us | 33.5 us | startup |
+| Start-up with PD held high through the ramp, from the fall of PD (own row) | 100 us | 22.1 us | 33.8 us | 14.9 us | startup_pd |
+| The same at slow 85 C and fast 0 C, 1.14 and 1.32 V, 5 samples each (own rows) | 100 us | | 31.5 us | 15.7 us | startup_pd |
+| Settling to 0.1 mV from the fall of PD (own row) | 150 us | 44.7 us | 62.5 us | 28.4 us | startup_pd |
 | Comparator offset sigma, 20 samples (own row) | 0.5 mV | 0.32 mV | 0.29 mV | 0.39 mV | comp |
-| Untrimmed VREF sigma, 30 samples | reported | 10.5 mV | | | untrimmed |
+| Untrimmed VREF sigma, 30 samples | reported | 10.1 mV | | | untrimmed |
 | Ladder switch resistance (own row) | 40 Ohm | 31.1 Ohm | 33.5 Ohm | 32.2 Ohm | ladder |
 | Step from code 15 to 16 (own row) | 0.8 to 1.2 LSB | 1.04 LSB | 1.05 LSB | 0.92 LSB | ladder |
 

@@ -18,7 +18,7 @@ Sorva is a 600 mV bandgap reference hard macro on IHP SG13G2. A Banba current-mo
 
 ## Operation
 
-With PD low the core starts by itself once VDD rises. A start-up leg pulls the mirror gates low until the diodes conduct and the core carries about 80 % of its final current, then releases and stays off. VREF is within 1 % of its final value 40 us after the start of a 10 us supply ramp at every corner, and within 0.1 mV after 65 us. The same holds after PD falls. The leg releases on an overshoot of the core current, so VREF rises to about 0.9 V for about 5 us before it settles, as the start-up plot below shows.
+With PD low the core starts by itself once VDD rises. A start-up leg pulls the mirror gates low until the diodes conduct and the core carries about 80 % of its final current, then releases and stays off. VREF is within 1 % of its final value 40 us after the start of a 10 us supply ramp at every corner, and within 0.1 mV after 65 us. The same holds after PD falls, whether PD was raised after power-up or held high through the ramp. In power-down a transmission gate isolates the amplifier's bias low-pass, which keeps its level for the restart and draws no current. The leg releases on an overshoot of the core current, so VREF rises to about 0.9 V for about 5 us before it settles, as the start-up plot below shows.
 
 The code on TRIM[4:0] moves VREF in steps of about 2 mV (1.6 mV at res wcs, 2.7 mV at res bcs). Code 16 is the centre of the range. The pins are static, and a change of code settles to 0.1 mV within half a trim clock.
 
@@ -30,7 +30,7 @@ The code on TRIM[4:0] moves VREF in steps of about 2 mV (1.6 mV at res wcs, 2.7 
 4. Latch TRIM_Q[4:0] while TRIM_DONE is high, and store it in the fuses.
 5. Drive the stored code on TRIM[4:0] and lower TRIM_MODE. TRIM_CLK may stop.
 
-The first comparison falls on the falling clock edge after the second rising edge, at least 60 us after TRIM_MODE rises. The wait in step 2 puts it 160 us or more after power-up, where VREF has settled to 0.1 mV with margin (row startup_settled_for_trim below). A search started on an unsettled VREF stores a wrong code. While TRIM_MODE is low, PD is high or the start-up leg has not released, the logic is held in reset and the comparator draws no current.
+The first comparison falls on the falling clock edge after the second rising edge, at least 60 us after TRIM_MODE rises. The wait in step 2 puts it 160 us or more after power-up or the fall of PD, where VREF has settled to 0.1 mV with margin (rows startup_settled_for_trim and startup_from_power_down_settled_for_trim below). A search started on an unsettled VREF stores a wrong code. While TRIM_MODE is low, PD is high or the start-up leg has not released, the logic is held in reset and the comparator draws no current.
 
 ## Characteristics
 
@@ -39,20 +39,22 @@ Figures are from the schematic, with transistor netlists, estimated wire loads a
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | VREF after trim at 27 C | 597 to 603 mV | 599.73 mV | 599.39 mV | 600.33 mV |
-| VREF after trim, 10 mismatch samples | 597 to 603 mV | 599.17 to 600.63 mV | 599.29 to 600.68 mV | 598.69 to 601.06 mV |
+| VREF after trim, 10 mismatch samples | 597 to 603 mV | 599.37 to 601.04 mV | 598.97 to 601.01 mV | 599.56 to 601.38 mV |
 | Box TC, 0 to 85 C | 100 ppm/C (60 at tt) | 19.1 ppm/C | 42.6 ppm/C | 19.5 ppm/C |
 | Supply current, comparator idle | 9 uA at tt (5 uA stretch) | 4.90 uA | | |
-| PSRR at 1 kHz | 40 dB min | 62.0 dB | 61.4 dB | 53.2 dB |
-| Loop phase margin | 55 deg min | 83.0 deg | 82.4 deg | 83.6 deg |
-| Start-up to 1 %, ramp and power-down | 100 us | 25.6 us | 38.1 us | 18.6 us |
-| Start-up, 5 mismatch samples | 100 us | | 38.2 us | 18.7 us |
-| Settling to 0.1 mV before the first trim decision | 150 us | 45.3 us | 62.7 us | 33.3 us |
+| PSRR at 1 kHz | 40 dB min | 61.9 dB | 61.4 dB | 53.2 dB |
+| Loop phase margin | 55 deg min | 82.9 deg | 82.4 deg | 83.5 deg |
+| Start-up to 1 %, ramp and power-down | 100 us | 25.7 us | 38.1 us | 18.7 us |
+| Start-up, 5 mismatch samples | 100 us | | 38.5 us | 18.7 us |
+| Settling to 0.1 mV before the first trim decision | 150 us | 44.2 us | 62.7 us | 33.5 us |
+| Start-up to 1 % with PD held high through the ramp, from the fall of PD | 100 us | 22.1 us | 33.8 us | 14.9 us |
+| Settling to 0.1 mV from the fall of PD, PD held high through the ramp | 150 us | 44.7 us | 62.5 us | 28.4 us |
 | Comparator offset sigma, 20 samples | 0.5 mV | 0.32 mV | 0.29 mV | 0.39 mV |
 | Ladder switch resistance | 40 Ohm | 31.1 Ohm | 33.5 Ohm | 32.2 Ohm |
 | Step from code 15 to 16 | 0.8 to 1.2 LSB | 1.04 LSB | 1.05 LSB | 0.92 LSB |
-| Untrimmed VREF sigma, 30 samples | reported | 10.5 mV | | |
+| Untrimmed VREF sigma, 30 samples | reported | 10.1 mV | | |
 
-The supply current includes 8.6 nA of logic cell leakage, an estimate from the kit's Liberty, because the logic runs as RTL. Start-up was also run at the crossings of the corners, 5 mismatch samples at 1.14 V and at 1.32 V each. With slow transistors at 85 C it settles in 34.1 to 36.1 us. With fast transistors at 0 C nine runs settle in 17.5 to 18.3 us, and one (1.32 V, seed 1) stops in the simulator after power-down. That case is open.
+The supply current includes 8.6 nA of logic cell leakage, an estimate from the kit's Liberty, because the logic runs as RTL. Start-up was also run at the crossings of the corners, 5 mismatch samples at 1.14 V and at 1.32 V each. With slow transistors at 85 C it settles in 34.2 to 36.2 us, and with fast transistors at 0 C in 17.5 to 18.4 us. With PD held high through the ramp, the same crossings settle in 30.0 to 31.5 us and 14.7 to 15.7 us after PD falls.
 
 ## Plots
 

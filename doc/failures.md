@@ -48,7 +48,16 @@ The fix taken keeps the detector changes of attempt 5 and parks x instead. A cop
 
 With the fix above, the mismatch rows of the startup bench lost 3 of 30 runs to 'timestep too small' in q1 under gear: one near 0.5 V of the ramp (fast, 0 C, 1.14 V) and two just after release from power-down. The same decks ran through with the trapezoidal rule, but then 4 other samples stopped, and a larger iteration limit changed nothing. A charge tolerance of 1e-16 C under gear ran 5 of the 6 failing decks, so the startup bench uses it. A weaker pull-down (0.3 um by 2 um) also cleared two of them but put the tc bench's operating point at tt into a wrong state (1280 ppm/C), so it was dropped.
 
-One run stays open: fast, 0 C, 1.32 V, seed 1. After power-down the leg releases 0.3 us after PD falls, with the core near five times its final current. The bias low-pass is still near VDD, so the parked amplifier cannot hold pg, R2 lifts pg, and the core current falls until the leg pulls again 2.4 us later, where the run stops. The other nine runs of that row settle in 17.5 to 18.3 us. A cure needs the bias node brought near its working level before release without a current path in power-down, and it is on the pending list.
+One run then stayed open: fast, 0 C, 1.32 V, seed 1. After power-down the leg released 0.3 us after PD fell, with the core near five times its final current. The bias low-pass was still near VDD, so the parked amplifier could not hold pg, R2 lifted pg, and the core current fell until the leg pulled again 2.4 us later, where the run stopped. The other nine runs of that row settled in 17.5 to 18.3 us. The fix is in the next entry.
+
+## Bias low-pass lost its level in power-down
+
+Cause: in power-down pg sits at VDD, and R2 charged the bias low-pass to VDD in about 8 us, so every restart began with the bias copy off and the amplifier unable to hold pg (the open run above). The low-pass has to keep its working level through power-down without a current path.
+
+1. A pmos switch (1 um by 2 um, gate on PD) between pg and R2, open in power-down. All startup rows passed, the open run included (21.2 to 24.8 us at fast, 0 C), but the ramp slowed: 0.1 mV was reached in 120 us at slow against 62.7 us, inside the 150 us row but past the datasheet's 100 us wait before TRIM_MODE. While the start-up leg holds pg near VSS the pmos is off, so the low-pass stays near VDD until pg rises. A wider switch (4 um by 0.5 um) still took 107 us in a deck of its own at slow, so the cause was the off state and not the on resistance.
+2. The fix taken: a transmission gate, with an nmos of the same size driven from a minimum inverter on PD, so the gate conducts at any level of pg. In decks of their own at tt, slow and fast the ramp settles as before (0.1 mV in 44.2, 62.7 and 33.5 us), and the restart after the 20 us power-down reaches 1 % in 4 to 10 us. The sizing flow was rerun with the gate in its netlist (bias pole 17.9 kHz, as without a switch). The full run passes every startup row, the open run included.
+
+Power-up with PD held high was not a bench until this fix. With the switch open through the ramp, the low-pass rides up with VDD through its capacitor, so release meets the same state as the open run. The bench `startup_pd` now covers it (rows startup_from_power_down, with slow at 85 C and fast at 0 C on 5 samples at 1.14 and 1.32 V).
 
 ## Comparator bench stopped near balance
 
