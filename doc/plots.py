@@ -28,6 +28,16 @@ def simulate(bench, corner):
     return folders[0]
 
 
+def finish(figure, axes, xlabel, ylabel, title, name):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name)
+
+
 def temperature_plot():
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in ("tt", "slow", "fast"):
@@ -37,13 +47,8 @@ def temperature_plot():
             sys.exit(f"tc at {corner}: the core did not start")
         label = f"{corner}, code {code}, {tc.box_tc(sweep, trimmed):.0f} ppm/C"
         axes.plot(list(tc.TEMPERATURES), np.array(sweep) * 1e3, marker=".", label=label)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("VREF (mV)")
-    axes.set_title("VREF after a 27 C trim, schematic")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "vref_temperature.png")
+    finish(figure, axes, "temperature (C)", "VREF (mV)", "VREF after a 27 C trim, schematic",
+           "vref_temperature.png")
 
 
 def startup_plot():
@@ -53,13 +58,7 @@ def startup_plot():
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.plot(time, vref * 1e3, label="VREF")
     axes.plot(time, ready / ready.max() * 600, label="ready (scaled)", alpha=0.6)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("mV")
-    axes.set_title("Start-up at tt, PD high from 150 to 170 us")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "startup.png")
+    finish(figure, axes, "time (us)", "mV", "Start-up at tt, PD high from 150 to 170 us", "startup.png")
 
 
 if __name__ == "__main__":

@@ -94,20 +94,20 @@ def cut_after_row_end(path):
     path.write_text("\n".join(lines(path)[:-40]) + "\n")
 
 
-def word_in_cell(path):
+def set_cell(path, column, text):
     rows = lines(path)
     fields = rows[50].split(",")
-    fields[6] = "abc"
+    fields[column] = text
     rows[50] = ",".join(fields)
     path.write_text("\n".join(rows))
+
+
+def word_in_cell(path):
+    set_cell(path, 6, "abc")
 
 
 def not_finite(path):
-    rows = lines(path)
-    fields = rows[50].split(",")
-    fields[7] = "nan"
-    rows[50] = ",".join(fields)
-    path.write_text("\n".join(rows))
+    set_cell(path, 7, "nan")
 
 
 def swapped_columns(path):
