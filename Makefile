@@ -1,7 +1,7 @@
 RTL_SOURCES := rtl/sorva_trim.sv rtl/sorva_trim_cosim.sv
 CONFIG := signoff/sorva.toml
 
-.PHONY: all rtl trim test unit signoff sizing ladder leakage plots clean
+.PHONY: all rtl trim test unit signoff sizing ladder core budget leakage plots clean
 
 all: trim
 
@@ -29,6 +29,13 @@ sizing:
 
 ladder:
 	python3 netlist/sorva_ladder.py
+
+core:
+	python3 netlist/sorva_core.py
+
+# untrimmed VREF sigma term by term, from one-point sensitivities at the typical corner
+budget:
+	python3 doc/budget.py
 
 leakage:
 	python3 rtl/leakage.py

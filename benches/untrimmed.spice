@@ -5,11 +5,11 @@ Sorva untrimmed VREF at the centre code
 Vsupply vdd 0 {vdd}
 Rpd 0 pd 1k
 
-* centre code 16, half unit in
-Rb4 vdd b4 1k
-Rb3 0 b3 1k
-Rb2 0 b2 1k
-Rb1 0 b1 1k
+* design-centre code 14, half unit in
+Rb4 0 b4 1k
+Rb3 vdd b3 1k
+Rb2 vdd b2 1k
+Rb1 vdd b1 1k
 Rb0 0 b0 1k
 Rshift 0 shift 1k
 

@@ -12,6 +12,7 @@ F_CROSS = 200e3
 F_UNITY = F_CROSS / CORE_GAIN
 UNITY_BAND = (0.8, 1.25)
 P2_RATIO = 4.0
+P3_RATIO = 8.0
 LP_RATIO = 10.0
 GAIN_MIN = 1000.0
 FIRST_GAIN_MIN = 30.0
@@ -19,12 +20,14 @@ COPY_ERROR = 0.05
 
 # the least relaxation (section IV) stretches the fitted ranges ten times more readily than any target
 TARGET_WEIGHT = 0.1
-OFFSET_SIGMA = 0.6
+OFFSET_SIGMA = 0.4
 PELGROM = {"n": 3.9, "p": 2.2}
 LEG_CURRENT = 1.0
-DEGENERATION = 0.1
+DEGENERATION = 0.2
 # the kit's rhigh mismatch (5 % um) on a 0.5 um degeneration gave 7 mV of untrimmed VREF sigma
+# degeneration is drawn from the core's rhigh unit, so it matches the other core resistors
 DEGENERATION_W = 2.0
+RHIGH_UNIT_L = 35.0
 RHIGH_SLOW = 1700.0 / 1360.0
 LEG_SIGMA = 2.0 / 600.0
 LOAD = 600.0
@@ -141,6 +144,10 @@ def build(fits, boxes, point, targets):
     p2 = targets["second_pole"]
     problem.require("second pole", 2 * math.pi * p2 * (cl + cx + cl * cx / v("c_miller"))
                     / (1e9 * m("stage", "gm")), relax=TARGET_WEIGHT)
+    # the load's mirror pole, which long loads for low offset pull down into the crossover
+    cy = 2 * m("load", "cgg") + JUNCTION * (v("w_pair") + v("w_load")) + WIRES["y"]
+    problem.require("mirror pole", 2 * math.pi * targets["mirror_pole"] * cy / (1e9 * m("load", "gm")),
+                    relax=TARGET_WEIGHT)
     problem.require("zero", 1e3 / (v("r_zero") * m("stage", "gm")), relax=TARGET_WEIGHT)
     problem.require("bias low-pass", 1e9 / (2 * math.pi * targets["bias_pole"] * v("r_filter") * v("c_filter")),
                     relax=TARGET_WEIGHT)
@@ -191,6 +198,7 @@ def default_targets():
         "unity_low": F_UNITY * UNITY_BAND[0],
         "unity_high": F_UNITY * UNITY_BAND[1],
         "second_pole": P2_RATIO * F_CROSS,
+        "mirror_pole": P3_RATIO * F_CROSS,
         "bias_pole": F_CROSS / LP_RATIO,
         "leg_sigma": LEG_SIGMA,
     }
@@ -207,6 +215,7 @@ def relaxed(targets, problem, relax_log):
     out["unity_low"] = targets["unity_low"] / factor("unity low")
     out["unity_high"] = targets["unity_high"] * factor("unity high")
     out["second_pole"] = targets["second_pole"] / factor("second pole")
+    out["mirror_pole"] = targets["mirror_pole"] / factor("mirror pole")
     out["bias_pole"] = targets["bias_pole"] * factor("bias low-pass")
     out["leg_sigma"] = targets["leg_sigma"] * factor("leg mismatch")
     return out
@@ -270,8 +279,8 @@ def drawn(values):
     }
     mirror = {
         "XM": mos(p, values["w_mirror"], values["l_mirror"]),
-        "XR": {"model": "rhigh", "w": DEGENERATION_W,
-               "l": round(rhigh_length(DEGENERATION / LEG_CURRENT, DEGENERATION_W), 1)},
+        "XR": {"model": "rhigh", "w": DEGENERATION_W, "l": RHIGH_UNIT_L,
+               "units": round(rhigh_length(DEGENERATION / LEG_CURRENT, DEGENERATION_W) / RHIGH_UNIT_L)},
     }
     return devices, mirror
 

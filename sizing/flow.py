@@ -327,9 +327,9 @@ def main(argv=None):
     parser.add_argument("--result", default="sizing/result.json")
     parser.add_argument("--sweeps", help="folder with n_tt.csv, n_slow.csv, p_tt.csv and p_slow.csv to fit from")
     parser.add_argument("--case-out", help="also write a thinned NMOS sweep for the tests")
-    parser.add_argument("--iterations", type=int, default=8)
-    parser.add_argument("--oracle-limit", type=int, default=40)
-    parser.add_argument("--simulation-limit", type=int, default=200)
+    parser.add_argument("--iterations", type=int, default=12)
+    parser.add_argument("--oracle-limit", type=int, default=48)
+    parser.add_argument("--simulation-limit", type=int, default=300)
     args = parser.parse_args(argv)
     try:
         run, best, history, global_report, nominal_first, robust_first = execute(args)

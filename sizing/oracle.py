@@ -16,6 +16,11 @@ def probe(instance, polarity, quantity):
     return f"@n.{instance}.nsg13_lv_{'nmos' if polarity == 'n' else 'pmos'}[{quantity}]"
 
 
+def _series(name, top, bottom, units, size):
+    nodes = [top] + [f"{name}{index}" for index in range(1, units)] + [bottom]
+    return [f"x{name}{index + 1} {nodes[index]} {nodes[index + 1]} 0 rhigh {size}" for index in range(units)]
+
+
 def _bench(corner, mirror):
     setting = CORNERS[corner]
     vdd = setting["vdd"]
@@ -29,9 +34,9 @@ def _bench(corner, mirror):
         "vpd pd 0 0",
         f"ileg pgr 0 {amp.LEG_CURRENT}u",
         f"xmr pgr pgr sr vddr sg13_lv_pmos {leg}",
-        f"xrr vddr sr 0 rhigh {resistor}",
+        *_series("rr", "vddr", "sr", mirror["XR"]["units"], resistor),
         f"xml va pgr sl vddr sg13_lv_pmos {leg}",
-        f"xrl vddr sl 0 rhigh {resistor}",
+        *_series("rl", "vddr", "sl", mirror["XR"]["units"], resistor),
         f"vva va 0 {amp.VA[corner]}",
         "vpgac pg pgr dc 0 ac 0",
         f"vcm cm 0 {amp.VCM_TT}",
@@ -162,7 +167,8 @@ def judge(measured, devices, mirror, targets):
     get = measured.get
     check("gain_db", get("gain_db"), low=20 * math.log10(targets["gain"]))
     check("unity_hz", get("unity_hz"), low=targets["unity_low"], high=targets["unity_high"])
-    pm_min = 90 - math.degrees(math.atan(amp.F_CROSS / targets["second_pole"]))
+    pm_min = 90 - math.degrees(math.atan(amp.F_CROSS / targets["second_pole"])
+                               + math.atan(amp.F_CROSS / targets["mirror_pole"]))
     check("pm_deg", get("pm_deg"), low=pm_min)
     have_gm = all(get(k) for k in ("gm_pair", "gm_load", "gm_leg", "gm_stage", "gm_sink", "gds_pair", "gds_load"))
     first_gain = get("gm_pair") / (get("gds_pair") + get("gds_load")) if have_gm else None

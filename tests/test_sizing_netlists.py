@@ -58,10 +58,15 @@ def test_amplifier_carries_the_sizing_result():
 def test_core_mirror_carries_the_sizing_result():
     netlist = instances(NETLIST / "sorva_core.spice")
     mirror = RESULT["core_mirror"]
+    unit = mirror["degeneration"]
     wanted = {name: mirror["mos"] for name in ("XMPA", "XMPB", "XMPC")}
-    wanted.update({name: mirror["degeneration"] for name in ("XRDA", "XRDB", "XRDC")})
+    wanted.update({f"{leg}_{index:02d}": unit for leg in ("XRDA", "XRDB", "XRDC")
+                   for index in range(1, unit["units"] + 1)})
+    strings = {name.split("_")[0] for name in netlist if name.startswith("XRD")}
+    extra = [name for name in netlist if name.startswith("XRD") and name not in wanted]
 
     assert mirror["legs"] == 3
+    assert strings == {"XRDA", "XRDB", "XRDC"} and extra == []
     assert differences(netlist, wanted) == []
 
 
