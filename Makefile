@@ -1,7 +1,7 @@
 RTL_SOURCES := rtl/sorva_trim.sv rtl/sorva_trim_cosim.sv
 CONFIG := signoff/sorva.toml
 
-.PHONY: all rtl trim test unit signoff sizing ladder leakage plots clean
+.PHONY: all rtl trim test unit signoff sizing ladder leakage plots crossings clean
 
 all: trim
 
@@ -39,3 +39,7 @@ clean:
 # datasheet plots from plain-corner runs of the schematic
 plots: rtl
 	python3 doc/plots.py
+
+# each block's shortest bench at the crossings of the corners, outside CI
+crossings: rtl
+	python3 doc/crossings.py

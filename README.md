@@ -70,6 +70,7 @@ The project needs ngspice (45), Icarus Verilog (13), Yosys, the IHP SG13G2 kit u
 | `make sizing` | reruns the robust sizing flow and rewrites `sizing/result.json` |
 | `make ladder`, `make leakage` | regenerate the ladder netlist and the logic's leakage estimate |
 | `make plots` | redraws the datasheet plots in `doc/` from sign-off simulations |
+| `make crossings` | runs each block's shortest bench at the crossings of the corners, two at a time, and rewrites `doc/crossings.md` |
 
 ## Files
 
@@ -81,4 +82,4 @@ The project needs ngspice (45), Icarus Verilog (13), Yosys, the IHP SG13G2 kit u
 | `benches/` | ngspice decks, and the command bench `tc.py` |
 | `signoff/` | the sign-off configuration, the locked limits copied unchanged, and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, design failures, and the plots with the script `plots.py` that draws them |
+| `doc/` | datasheet, design review, design failures, the plots with the script `plots.py` that draws them, and the crossings table with its script `crossings.py` |
