@@ -11,45 +11,81 @@ XRDA vdd sa vss rhigh w=2u l=140.7u
 XRDB vdd sb vss rhigh w=2u l=140.7u
 XRDC vdd sc vss rhigh w=2u l=140.7u
 
-* q1, four devices at the centre site, self-heating off as in the start-up detector
+* q1, eight devices at the centre site, self-heating off as in the start-up detector
 XQ1A va va vss vss npn13G2 Nx=1 selft=0
 XQ1B va va vss vss npn13G2 Nx=1 selft=0
 XQ1C va va vss vss npn13G2 Nx=1 selft=0
 XQ1D va va vss vss npn13G2 Nx=1 selft=0
+XQ1E va va vss vss npn13G2 Nx=1 selft=0
+XQ1F va va vss vss npn13G2 Nx=1 selft=0
+XQ1G va va vss vss npn13G2 Nx=1 selft=0
+XQ1H va va vss vss npn13G2 Nx=1 selft=0
 
-* q2, 32 devices on the eight outer sites, ratio 8 to q1
+* q2, 64 devices, eight on each outer site, ratio 8 to q1
 XQ2A01 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2A02 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2A03 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2A04 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2A05 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2A06 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2A07 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2A08 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2B01 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2B02 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2B03 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2B04 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2B05 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2B06 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2B07 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2B08 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2C01 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2C02 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2C03 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2C04 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2C05 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2C06 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2C07 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2C08 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2D01 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2D02 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2D03 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2D04 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2D05 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2D06 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2D07 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2D08 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2E01 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2E02 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2E03 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2E04 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2E05 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2E06 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2E07 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2E08 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2F01 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2F02 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2F03 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2F04 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2F05 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2F06 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2F07 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2F08 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2G01 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2G02 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2G03 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2G04 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2G05 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2G06 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2G07 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2G08 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2H01 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2H02 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2H03 ne ne vss vss npn13G2 Nx=1 selft=0
 XQ2H04 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2H05 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2H06 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2H07 ne ne vss vss npn13G2 Nx=1 selft=0
+XQ2H08 ne ne vss vss npn13G2 Nx=1 selft=0
 
 * r1 sets the ptat current, dvbe 54 mV over 143 kOhm; 1 um wide to halve its mismatch
 XR1 vb ne vss rhigh w=1u l=96.5u
