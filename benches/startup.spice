@@ -38,6 +38,16 @@ meas tran vfinal_ramp avg v(vref) from=130u to=150u
 meas tran vfinal_pd avg v(vref) from=300u to=320u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
+* overshoot of each phase above its final value
+meas tran vpeak_ramp max v(vref) from=0 to=150u
+meas tran vpeak_pd max v(vref) from=170u to=320u
+let peak_ramp = (vpeak_ramp / vfinal_ramp - 1) * 100
+let peak_pd = (vpeak_pd / vfinal_pd - 1) * 100
+let peak = peak_ramp
+if peak_pd gt peak_ramp
+  let peak = peak_pd
+end
+
 * ready must rise after the ramp and again after power-down
 let ramp_ready = -1
 let pd_ready = -1
@@ -70,6 +80,7 @@ let alive_pd = vfinal_pd gt 0.55 and vfinal_pd lt 0.65 and pd_ready gt 0
 if alive_ramp and alive_pd
   echo "settle_us = $&settle"
   echo "fine_us = $&fine"
+  echo "peak_pct = $&peak"
 else
   echo "dead circuit: vref $&vfinal_ramp and $&vfinal_pd V, ready at $&ramp_ready and $&pd_ready s"
 end

@@ -32,6 +32,10 @@ tran 20n 200u 0 100n
 meas tran vfinal avg v(vref) from=180u to=200u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
+* overshoot above final, through power-down and after release
+meas tran vpeak max v(vref) from=0 to=200u
+let peak = (vpeak / vfinal - 1) * 100
+
 * ready stays low in power-down and rises after release
 meas tran ready_pd max v(ready) from=20u to=60u
 let ready_rise = -1
@@ -48,6 +52,7 @@ let alive = vfinal gt 0.55 and vfinal lt 0.65 and ready_pd lt half and ready_ris
 if alive
   echo "settle_us = $&settle"
   echo "fine_us = $&fine"
+  echo "peak_pct = $&peak"
 else
   echo "dead circuit: vref $&vfinal V, ready $&ready_pd V in power-down, rising at $&ready_rise s"
 end
