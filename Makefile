@@ -1,9 +1,12 @@
 RTL_SOURCES := rtl/sorva_trim.sv rtl/sorva_trim_cosim.sv
 CONFIG := signoff/sorva.toml
+LAYOUT_CONFIG := signoff/sorva_bgr.toml
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl trim test unit signoff sizing ladder core budget leakage plots crossings clean
+.PHONY: all rtl layout gds trim test unit signoff sizing ladder core budget leakage plots crossings clean
 
-all: trim
+all: layout trim
 
 rtl: build/rtl/sorva_trim.vvp
 
@@ -11,8 +14,22 @@ build/rtl/sorva_trim.vvp: $(RTL_SOURCES)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s sorva_trim_cosim -o $@ $(RTL_SOURCES)
 
+# drawn core; the kit's pcells need klayout itself, not the python module
+layout: gds build/extracted/sorva_bgr_simulated.spice
+
+gds: build/gds/sorva_bgr.gds
+
+build/gds/sorva_bgr.gds: layout/sorva_bgr.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sorva_bgr.py
+
+# the extraction that the benches simulate, with the npn13G2 self-heating off as in the schematic
+build/extracted/sorva_bgr_simulated.spice: build/gds/sorva_bgr.gds netlist/sorva_bgr.spice netlist/sorva_core.spice \
+		netlist/sorva_amp.spice netlist/sorva_ladder.spice layout/extracted.py
+	signoff extract $(LAYOUT_CONFIG) sorva_bgr -D extracted=
+	python3 layout/extracted.py build/extracted/sorva_bgr.spice $@
+
 # main job: one production trim at the typical corner
-trim: rtl
+trim: rtl layout
 	signoff sim $(CONFIG) trim --corner tt
 
 test: unit signoff
@@ -20,8 +37,9 @@ test: unit signoff
 unit: rtl
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run $(LAYOUT_CONFIG)
 
 # generators of committed files
 sizing:

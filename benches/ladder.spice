@@ -1,7 +1,5 @@
 Sorva trim ladder, switch resistance and the step from code 15 to 16
-.include ../netlist/sorva_core.spice
-.include ../netlist/sorva_amp.spice
-.include ../netlist/sorva_ladder.spice
+.include ../netlist/sorva_bgr.spice
 .include ../netlist/sorva_startup.spice
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 shift=1
@@ -22,33 +20,48 @@ Rb3 s3 b3 1k
 Rb4 s4 b4 1k
 Rshift sh shift 1k
 
-* sorva_bgr taken apart, with an ammeter in the output leg
-Xcore vdd 0 pg va vb vleg pd sorva_core
-Xamp vdd 0 vb va pg pg pd sorva_amp
-Vleg vleg vref 0
-Xladder vdd 0 vref b0 b1 b2 b3 b4 shift sorva_ladder
+Xbgr vdd 0 pg pg va vref pd b0 b1 b2 b3 b4 shift sorva_bgr
 Xstartup vdd 0 pg va pd ready sorva_startup
 Cload vref 0 2p
+
+* test current into the output leg; the mirror output is a current source, so all of
+* it flows down through the ladder and the switch resistance is the change of a drop over it
+Itest 0 vref dc 0
 
 .control
 * a fallback transient operating point must outlast start-up and the bias low-pass
 optran 1 1 1 1u 400u 0
 * code 0 during the search: every switch closed
 op
-let current = i(vleg)
-let drop = abs(v(xladder.n4, xladder.n3))
-let drop = drop + (abs(v(xladder.n3, xladder.n2)) - drop) * (abs(v(xladder.n3, xladder.n2)) gt drop)
-let drop = drop + (abs(v(xladder.n2, xladder.n1)) - drop) * (abs(v(xladder.n2, xladder.n1)) gt drop)
-let drop = drop + (abs(v(xladder.n1, xladder.n0)) - drop) * (abs(v(xladder.n1, xladder.n0)) gt drop)
-let drop = drop + (abs(v(xladder.n0, xladder.nh)) - drop) * (abs(v(xladder.n0, xladder.nh)) gt drop)
-let drop = drop + (abs(v(xladder.nh)) - drop) * (abs(v(xladder.nh)) gt drop)
-let switch_ohm = drop / current
+let drop0 = v(xbgr.xladder.n4, xbgr.xladder.n3)
+let drop1 = v(xbgr.xladder.n3, xbgr.xladder.n2)
+let drop2 = v(xbgr.xladder.n2, xbgr.xladder.n1)
+let drop3 = v(xbgr.xladder.n1, xbgr.xladder.n0)
+let drop4 = v(xbgr.xladder.n0, xbgr.xladder.nh)
+let drop5 = v(xbgr.xladder.nh)
+set drop0 = $&drop0
+set drop1 = $&drop1
+set drop2 = $&drop2
+set drop3 = $&drop3
+set drop4 = $&drop4
+set drop5 = $&drop5
+alter itest dc = 1u
+op
+let delta = abs(v(xbgr.xladder.n4, xbgr.xladder.n3) - $drop0)
+let delta = delta + (abs(v(xbgr.xladder.n3, xbgr.xladder.n2) - $drop1) - delta) * (abs(v(xbgr.xladder.n3, xbgr.xladder.n2) - $drop1) gt delta)
+let delta = delta + (abs(v(xbgr.xladder.n2, xbgr.xladder.n1) - $drop2) - delta) * (abs(v(xbgr.xladder.n2, xbgr.xladder.n1) - $drop2) gt delta)
+let delta = delta + (abs(v(xbgr.xladder.n1, xbgr.xladder.n0) - $drop3) - delta) * (abs(v(xbgr.xladder.n1, xbgr.xladder.n0) - $drop3) gt delta)
+let delta = delta + (abs(v(xbgr.xladder.n0, xbgr.xladder.nh) - $drop4) - delta) * (abs(v(xbgr.xladder.n0, xbgr.xladder.nh) - $drop4) gt delta)
+let delta = delta + (abs(v(xbgr.xladder.nh) - $drop5) - delta) * (abs(v(xbgr.xladder.nh) - $drop5) gt delta)
+let switch_ohm = delta / 1e-6
+set switch_ohm = $&switch_ohm
+alter itest dc = 0
+op
 let low = v(vref)
 let up = v(ready) gt v(vdd) / 2
 let high = v(vdd)
 
 * each op opens a new plot, so the figures are carried in variables
-set switch_ohm = $&switch_ohm
 set low = $&low
 set up = $&up
 set high = $&high

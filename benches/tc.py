@@ -7,14 +7,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
 TARGET = 0.600
 TEMPERATURES = range(0, 90, 5)
 
 DECK = """Sorva temperature coefficient after a 27 C trim
 .include {header}
 .include {netlist}
-{levels}
 .param b0=0 b1=0 b2=0 b3=0 b4=0 shift=1
 Vsupply vdd 0 {{vdd}}
 Rpd 0 pd 1k
@@ -62,15 +60,9 @@ end
 """
 
 
-def levels():
-    """sorva_bgr without its includes: the leaf cells come from the sign-off netlist."""
-    text = (ROOT / "netlist" / "sorva_bgr.spice").read_text()
-    return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
-
-
 def deck(header, netlist):
     search = "".join(STEP.format(bit=bit, target=TARGET) for bit in range(4, -1, -1))
-    return DECK.format(header=header, netlist=netlist, levels=levels(), search=search,
+    return DECK.format(header=header, netlist=netlist, search=search,
                        first=TEMPERATURES[0], last=TEMPERATURES[-1], step=TEMPERATURES.step)
 
 

@@ -12,13 +12,13 @@ RPPD = ("1u", "7.5u")
 
 # resistor: top node, bottom node, rhigh units from the top node, then rppd units
 RESISTORS = {
-    "R1": ("vb", "ne", 5, 3),
-    "R2A": ("va", "vss", 41, 27),
-    "R2B": ("vb", "vss", 41, 27),
-    "R3": ("vref", "n4", 22, 0),
-    "RDA": ("vdd", "sa", 4, 0),
-    "RDB": ("vdd", "sb", 4, 0),
-    "RDC": ("vdd", "sc", 4, 0),
+    "R1": ("vb", "ne", 5, 4),
+    "R2A": ("va", "vss", 41, 41),
+    "R2B": ("vb", "vss", 41, 41),
+    "R3": ("vref", "n4", 24, 4),
+    "RDA": ("vdd", "sa", 8, 0),
+    "RDB": ("vdd", "sb", 8, 0),
+    "RDC": ("vdd", "sc", 8, 0),
 }
 
 # ladder segments of rppd units: top node, bottom node, units; then two units in parallel from nh to vss
@@ -27,31 +27,31 @@ HALF_UNITS = 2
 
 # amplifier resistors, drawn as equal series segments: model, w, l of a segment, segments, ends
 AMP_RESISTORS = {
-    "XR1": ("rhigh", "0.5u", "37.8u", 1, "a_se", "a_sb"),
-    "XR2": ("rhigh", "0.5u", "39.91u", 30, "a_pgs", "a_pgf"),
-    "XR3": ("rppd", "0.5u", "36.56u", 5, "a_x", "a_cz"),
+    "XR1": ("rhigh", "0.5u", "32.7u", 2, "a_se", "a_sb"),
+    "XR2": ("rhigh", "0.5u", "38.99u", 30, "a_pgs", "a_pgf"),
+    "XR3": ("rppd", "0.5u", "43.58u", 5, "a_x", "a_cz"),
 }
 
 # cap_cmim: side, top plate, bottom plate
-CAPS = {"XC1": ("51.5u", "a_cz", "ea_out"), "XC2": ("36.6u", "a_pgf", "vdd")}
+CAPS = {"XC1": ("51u", "a_cz", "ea_out"), "XC2": ("37.2u", "a_pgf", "vdd")}
 
 # mos: model, drain, gate, source, w, l, fingers; a name listed n times in a row is drawn as n parallel parts
 MOS = {
-    "XMPA": ("pmos", "va", "pg", "sa", 2.15, 6.85, 1),
-    "XMPB": ("pmos", "vb", "pg", "sb", 2.15, 6.85, 1),
-    "XMPC": ("pmos", "vref", "pg", "sc", 2.15, 6.85, 1),
+    "XMPA": ("pmos", "va", "pg", "sa", 2.85, 3.5, 1),
+    "XMPB": ("pmos", "vb", "pg", "sb", 2.85, 3.5, 1),
+    "XMPC": ("pmos", "vref", "pg", "sc", 2.85, 3.5, 1),
     "XMPD": ("pmos", "pg", "pdb", "vdd", 1.0, 0.13, 1),
     "XMIP": ("pmos", "pdb", "pd", "vdd", 0.5, 0.13, 1),
     "XMIN": ("nmos", "pdb", "pd", "vss", 0.3, 0.13, 1),
-    "XM1": ("nmos", "a_x", "vb", "a_tail", 25.7, 12.1, 1),
-    "XM2": ("nmos", "a_y", "va", "a_tail", 25.7, 12.1, 1),
-    "XM3": ("pmos", "a_x", "a_y", "vdd", 6.05, 3.55, 1),
-    "XM4": ("pmos", "a_y", "a_y", "vdd", 6.05, 3.55, 1),
-    "XM5": ("nmos", "a_tail", "a_nb", "vss", 0.5, 20, 1),
-    "XM6": ("pmos", "ea_out", "a_x", "vdd", 12.15, 3.55, 1),
+    "XM1": ("nmos", "a_x", "vb", "a_tail", 40, 19.65, 1),
+    "XM2": ("nmos", "a_y", "va", "a_tail", 40, 19.65, 1),
+    "XM3": ("pmos", "a_x", "a_y", "vdd", 13.45, 4.4, 1),
+    "XM4": ("pmos", "a_y", "a_y", "vdd", 13.45, 4.4, 1),
+    "XM5": ("nmos", "a_tail", "a_nb", "vss", 0.65, 20, 1),
+    "XM6": ("pmos", "ea_out", "a_x", "vdd", 20.4, 4.4, 1),
     "XM7": ("nmos", "ea_out", "a_nb", "vss", 0.5, 20, 1),
-    "XM8": ("nmos", "a_nb", "a_nb", "vss", 0.85, 20, 1),
-    "XM9": ("pmos", "a_nb", "a_pgf", "a_sb", 1.75, 6.85, 1),
+    "XM8": ("nmos", "a_nb", "a_nb", "vss", 1.3, 20, 1),
+    "XM9": ("pmos", "a_nb", "a_pgf", "a_sb", 2.65, 3.5, 1),
     "XM10": ("pmos", "a_se", "pd", "vdd", 1.0, 0.15, 1),
     "XM11": ("nmos", "a_nb", "pd", "vss", 0.5, 0.5, 1),
     "XM12": ("pmos", "a_x", "a_parkb", "vdd", 0.5, 0.5, 1),
@@ -68,7 +68,7 @@ MOS = {
     **{f"XMIP{bit}": ("pmos", f"g{bit}", f"b{bit}", "vdd", 0.6, 0.13, 1) for bit in range(5)},
     **{f"XMIN{bit}": ("nmos", f"g{bit}", f"b{bit}", "vss", 0.3, 0.13, 1) for bit in range(5)},
 }
-MIRROR_DUMMY = ("pmos", "vdd", "vdd", "vdd", 1.075, 6.85, 1)
+MIRROR_DUMMY = ("pmos", "vdd", "vdd", "vdd", 1.425, 3.5, 1)
 
 PMOS_ROW = ["dummy", "XMPA", "XMPB", "XMPC", "XMPC", "XMPB", "XMPA", "dummy", "XMPD", "XMIP",
             "XM3", "XM4", "XM6", "XM9", "XM10", "XM12", "XM14", "XM15", "XM17", "XM19",
@@ -207,6 +207,12 @@ def npn(node):
     def draw(dx, dy):
         # diode connection: base bar to collector bar beside the emitter
         rect("metal1", dx + 0.6, dy - 1.26, dx + 0.9, dy + 1.25)
+        # the cell's substrate ring is not contacted; its lower side is tied to the emitter's vss
+        rect("metal1", dx - 2.9, dy - 3.01, dx + 2.9, dy - 2.75)
+        for x in (-2.2, -1.3, 0.4, 1.3, 2.2):
+            square("cont", dx + x, dy - 2.88, 0.08)
+        square("via1", dx - 0.5, dy - 2.88, 0.095)
+        rect("metal2", dx - 0.65, dy - 3.03, dx - 0.35, dy - 0.6)
     pins = [("vss", -0.5, 0.45, "in", True), (node, 0.75, 1.14, "in", False)]
     return Device(npn_cell, pins, npn_cell.dbbox(), draw)
 
@@ -339,7 +345,7 @@ for name, (model, w, l, segments, first, last) in AMP_RESISTORS.items():
         amp_row.add(resistor(model, w, l, lower, upper), 2.0 if index == 0 else 0.6)
 
 rppd_row = Row()
-units, ends = composite(["R1", "R2A", "R2B"], rppd=True)
+units, ends = composite(["R1", "R2A", "R2B", "R3"], rppd=True)
 dummies(rppd_row, rppd_unit, 2, 0.5)
 string(rppd_row, interleave(units), units, ends, rppd_unit, 0.5, "p")
 ladder_units = {f"L{bit}": count for bit, (_, _, count) in zip(range(4, -1, -1), LADDER)}

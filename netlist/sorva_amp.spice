@@ -54,18 +54,4 @@ XM14 park vss vdd vdd sg13_lv_pmos w=0.15u l=80u ng=1
 XM15 parkb park vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
 XM16 parkb park vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 
-* wire load, estimated from route length
-XCWX x vss cparasitic c=10f
-XCWY y vss cparasitic c=5f
-XCWTAIL tail vss cparasitic c=5f
-XCWNB nb vss cparasitic c=10f
-XCWPGF pgf vss cparasitic c=5f
-XCWSB sb vss cparasitic c=2f
-XCWSE se vss cparasitic c=2f
-XCWCZ cz vss cparasitic c=3f
-XCWPARK park vss cparasitic c=2f
-XCWPARKB parkb vss cparasitic c=2f
-XCWPGS pgs vss cparasitic c=2f
-XCWPDB pdb vss cparasitic c=2f
-
 .ends sorva_amp

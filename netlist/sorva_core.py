@@ -58,10 +58,6 @@ def core():
               "XMPD pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1",
               "XMIP pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1",
               "XMIN pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1", "",
-              "* wire load, estimated from the core floorplan",
-              "XCWPG pg vss cparasitic c=20f", "XCWVA va vss cparasitic c=30f", "XCWVB vb vss cparasitic c=30f",
-              "XCWNE ne vss cparasitic c=60f", "XCWSA sa vss cparasitic c=2f", "XCWSB sb vss cparasitic c=2f",
-              "XCWSC sc vss cparasitic c=2f", "XCWVR vref vss cparasitic c=10f", "",
               ".ends sorva_core"]
     return "\n".join(lines) + "\n"
 

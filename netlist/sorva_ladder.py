@@ -34,8 +34,6 @@ def ladder():
     for bit, *_ in SEGMENTS:
         lines.append(f"XMIP{bit} g{bit} b{bit} vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1")
         lines.append(f"XMIN{bit} g{bit} b{bit} vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1")
-    lines += ["", "* wire load, estimated from the ladder floorplan", "XCWN4 n4 vss cparasitic c=10f"]
-    lines += [f"XCWG{bit} g{bit} vss cparasitic c=3f" for bit, *_ in SEGMENTS]
     lines += ["", ".ends sorva_ladder"]
     return "\n".join(lines) + "\n"
 
