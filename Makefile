@@ -62,8 +62,9 @@ clean:
 	rm -rf build
 
 # datasheet plots from plain-corner runs of the schematic
-plots: rtl
+plots: rtl layout
 	python3 doc/plots.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
 
 # each block's shortest bench at the crossings of the corners, outside CI
 crossings: rtl

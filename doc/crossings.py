@@ -242,7 +242,8 @@ def page(outcomes, corners):
         "# Crossings of the corners",
         "",
         "Each block's shortest bench is run once at the crossings that the specification's ranges allow, "
-        "outside CI, on the schematic at plain corners without mismatch samples. The verdicts are "
+        "outside CI, on the extracted core (the start-up block and the comparator as schematics) at "
+        "plain corners without mismatch samples. The verdicts are "
         "signoff's own, read from the spec/table.md and spec/values.csv that each run leaves. A figure "
         "without a row gets no verdict. Because `--corner` replaces each row's own corners, rows that the "
         "configuration sets at tt alone are judged here too, and they are shown but gate nothing, as do "

@@ -1,4 +1,4 @@
-"""Writes the datasheet plots from sign-off simulations of the schematic (make plots)."""
+"""Writes the datasheet plots from sign-off simulations (the core extracted from its layout) (make plots)."""
 
 import subprocess
 import sys
@@ -47,7 +47,7 @@ def temperature_plot():
             sys.exit(f"tc at {corner}: the core did not start")
         label = f"{corner}, code {code}, {tc.box_tc(sweep, trimmed):.0f} ppm/C"
         axes.plot(list(tc.TEMPERATURES), np.array(sweep) * 1e3, marker=".", label=label)
-    finish(figure, axes, "temperature (C)", "VREF (mV)", "VREF after a 27 C trim, schematic",
+    finish(figure, axes, "temperature (C)", "VREF (mV)", "VREF after a 27 C trim, extracted core",
            "vref_temperature.png")
 
 

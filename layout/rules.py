@@ -6,6 +6,7 @@ narrower than the wide-line rules allow (M1.e, Mn.e, M1.f, Mn.f, TM2.bR).
 """
 
 import argparse
+import re
 import sys
 
 import klayout.db as db
@@ -108,11 +109,24 @@ def wide_spacing(layout, cell):
     return violations
 
 
+def same_circuit(path, cell):
+    """The GDS must hold the cell that the simulated netlist defines."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise SystemExit(f"rules.py: cannot read {path}: {error}")
+    if not re.search(rf"(?im)^\.subckt\s+{re.escape(cell.name)}\s", text):
+        raise SystemExit(f"rules.py: {path} defines no subcircuit {cell.name}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")
+    parser.add_argument("--netlist", help="netlist of the same cell, which must define the GDS's top cell")
     args = parser.parse_args()
     layout, cell = load(args.gds)
+    if args.netlist:
+        same_circuit(args.netlist, cell)
     print(f"lu_b_max_um = {latch_up(layout, cell):.3f}")
     print(f"wide_space_violations = {wide_spacing(layout, cell)}")
 

@@ -327,7 +327,7 @@ def composite(names, rppd):
 
 
 rhigh_rows = []
-for names in (["R1", "R2A", "R2B"], ["R3", "RDA", "RDB", "RDC"]):
+for names in (["R1", "R2A", "R2B", "R3"], ["RDA", "RDB", "RDC"]):
     row = Row()
     units, ends = composite(names, rppd=False)
     dummies(row, rhigh_unit, 2, 0.5)

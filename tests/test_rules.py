@@ -130,3 +130,25 @@ def test_truncated_gds_fails(tmp_path):
     cut.write_bytes(path.read_bytes()[:100])
     code, figures = run(cut)
     assert code != 0 and not figures
+
+
+# the netlist of the same cell
+
+def test_netlist_of_the_same_cell_passes(tmp_path):
+    gds = write(tmp_path / "n.gds", n_plus(0, 0) + tie(5, 0))
+    netlist = tmp_path / "top.spice"
+    netlist.write_text(".subckt top a b\n.ends top\n")
+    result = subprocess.run([sys.executable, str(ROOT / "layout/rules.py"), str(gds), "--netlist", str(netlist)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0 and "lu_b_max_um = " in result.stdout
+
+
+@pytest.mark.parametrize("text", [".subckt other a b\n.ends other\n", None])
+def test_netlist_of_another_cell_fails(tmp_path, text):
+    gds = write(tmp_path / "n.gds", n_plus(0, 0) + tie(5, 0))
+    netlist = tmp_path / "other.spice"
+    if text is not None:
+        netlist.write_text(text)
+    result = subprocess.run([sys.executable, str(ROOT / "layout/rules.py"), str(gds), "--netlist", str(netlist)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and " = " not in result.stdout

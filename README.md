@@ -59,27 +59,30 @@ Rows not listed have no figure yet and are on the pending list, `signoff/pending
 
 ## Tools
 
-The project needs ngspice (45), Icarus Verilog (13), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice (45), Icarus Verilog (13), Yosys, KLayout (with its Python module), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 
 | Command | Does |
 |---|---|
-| `make` | builds the logic and runs the trim bench at tt, printing VREF, the code found and the time TRIM_DONE rose |
-| `make test` | what CI runs: the unit tests, then `signoff run signoff/sorva.toml` |
+| `make` | draws and extracts the core, builds the logic and runs the trim bench at tt, printing VREF, the code found and the time TRIM_DONE rose |
+| `make layout` | draws the core into `build/gds/sorva_bgr.gds`, extracts it and writes the netlist that the benches simulate |
+| `make test` | what CI runs: the unit tests, then `signoff run` on `signoff/sorva.toml` and on `signoff/sorva_bgr.toml` |
 | `make sizing` | reruns the robust sizing flow and rewrites `sizing/result.json` |
-| `make ladder`, `make leakage` | regenerate the ladder netlist and the logic's leakage estimate |
-| `make plots` | redraws the datasheet plots in `doc/` from sign-off simulations |
+| `make core`, `make ladder`, `make leakage` | regenerate the core and ladder netlists and the logic's leakage estimate |
+| `make budget` | rewrites `doc/budget.md`, the untrimmed VREF sigma term by term from one-point sensitivities |
+| `make plots` | redraws the datasheet plots and the picture of the drawn core in `doc/` |
 | `make crossings` | runs each block's shortest bench at the crossings of the corners, two at a time, and rewrites `doc/crossings.md` |
 
 ## Files
 
 | Path | Content |
 |---|---|
-| `netlist/` | one hand-written subcircuit a block, except `sorva_ladder.spice` and `sorva_logic_leakage.spice`, which are written by the scripts beside them |
+| `netlist/` | one hand-written subcircuit a block, except `sorva_core.spice`, `sorva_ladder.spice` and `sorva_logic_leakage.spice`, which are written by the scripts beside them |
+| `layout/` | the KLayout script that draws the core (`sorva_bgr.py`), the project's own measure of two kit rules (`rules.py`), the step that turns the extraction into the simulated netlist (`extracted.py`) and the picture script |
 | `rtl/` | trim logic in SystemVerilog and its d_cosim wrapper |
 | `sizing/` | robust geometric-programming sizing of the amplifier and mirrors, and its result |
 | `benches/` | ngspice decks, and the command bench `tc.py` |
-| `signoff/` | the sign-off configuration, the locked limits copied unchanged, and the pending list |
+| `signoff/` | the sign-off configurations (`sorva.toml` for the whole macro, `sorva_bgr.toml` for the drawn core alone), the locked limits copied unchanged, and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, design failures, the plots with the script `plots.py` that draws them, and the crossings table with its script `crossings.py` |
+| `doc/` | datasheet, design review, design failures, the plots with the script `plots.py` that draws them, the crossings table with its script `crossings.py`, and the sigma budget with its script `budget.py` |

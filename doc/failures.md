@@ -62,3 +62,30 @@ Power-up with PD held high was not a bench until this fix. With the switch open 
 ## Comparator bench stopped near balance
 
 The comp bench found the offset by bisection, with `alterparam` and `reset` between transients. Once the target came within about 0.1 mV of balance, every later transient stopped with 'timestep too small' on inp at a clock edge, and the sigma read 0.77 mV at tt. The same step run alone in a fresh deck finished. The target is now moved with `alter` on its source, which needs no reset, and the bench integrates by the trapezoidal rule with a charge tolerance of 1e-16 C, since both gear and the default tolerance still stopped at a clock edge in 2 of 60 mismatch runs. The sigma over 20 samples is 0.32 mV at tt.
+
+## Trim range did not hold the untrimmed spread
+
+At the passives-against-transistors crossings the nominal code was 11 (cross_slow) and 26 (cross_fast), and with an untrimmed sigma of 10.1 mV three of ten samples at cross_fast stopped at code 31, one trimming to 588.8 mV. Two causes were found. The output resistor held about 33 kOhm of rppd at the centre code while R1 and R2 were rhigh alone, so every change of rppd against rhigh scaled the ladder's share of VREF. The spread was also too wide for 31 codes: Q1 of four instances carried most of it.
+
+R1, R2A and R2B now carry the rppd share that the output resistor has at code 14, built from the ladder's unit (R1 5 rhigh and 4 rppd, R2A and R2B 41 and 41, R3 24 and 4), which re-centres R2/R1 and the TC in the same change. Q1 is eight npn13G2 and Q2 sixty-four, the mirror degeneration is eight rhigh units of 2 um by 35 um (0.2 V), and the amplifier's offset sigma is 0.39 mV. Every resistor of the core is a string of one rhigh unit and the ladder's rppd unit. The design centre is code 14. The budget and the codes at the five corners are in the design review.
+
+## Robust sizing found no point at 0.4 mV offset
+
+The amplifier was resized for an offset sigma of at most 0.4 mV (from 0.6 mV). Four runs of `python3 -m sizing`:
+
+1. The default flow, 8 iterations: no oracle point passed. The input pair and loads grew long for the offset, and the phase margin fell to 67 to 72 degrees against the 76 that the second-pole target implies, with systematic offset above its limit.
+2. 16 iterations: the same failures.
+3. The second pole raised to 3 times the crossover in place of 4: phase margin 43 to 70 degrees, still no point.
+4. The cause was the load mirror's own pole, which the geometric program did not model: long loads put it near 1.5 MHz, inside the crossover's reach. A constraint now holds that pole above 8 times the crossover, and the degeneration moved to 0.2 V with the core's rhigh unit. With 12 iterations, 48 oracle calls and 300 simulations the flow is feasible at coverage 0.80: 1.82 uA, offset sigma 0.393 mV, phase margin 68.9 degrees in the oracle, gain 82.2 dB.
+
+## PSRR missed 40 dB with fast transistors at 85 C and 1.14 V
+
+`make crossings` gave 38.4 dB at that crossing on the first circuit, and a first try with the 0.2 V degeneration and the old amplifier gave 24 dB. The mirror pmos ran in strong inversion, so pg sat near 0.29 V at fast and hot, which pushed the sink XM7 and the bias copy XM9 into triode at 1.14 V. The mirror of the new sizing result (2.85 um by 3.5 um) runs in weak inversion and the bias copy takes the same length, which gives 44.7 dB on the extracted core. The crossing is kept as the own row psrr_1k_fast_hot_low_supply.
+
+## Extracted core stopped every operating point
+
+The first benches on the extracted core failed at tt: psrr and tc stopped with 'timestep too small' in an npn13G2, and the bgr bench took 370 s where the schematic took 4 s. Magic writes npn13G2 without `selft=0`, so the forty dummies of the array, which carry no current, brought back the self-heating node that stalls the solver (see the entry on operating points above). `layout/extracted.py` now adds `selft=0` to each npn13G2 of the extraction, as in the schematic, and the configurations simulate that netlist. The time went to the sparse solver with 4491 coupling capacitors: KLU runs the same deck in 8 s. Both configurations use KLU, and the noise bench goes back to the sparse solver, because KLU breaks `.noise`.
+
+## Ladder bench lost its ammeter
+
+The ladder bench measured the switch resistance with a zero-volt source between the core's output leg and the ladder. In the drawn core the two are one cell, so the source has no place. The bench now injects 1 uA into VREF and reads the change of each segment's drop. The mirror output is a current source, so the whole step flows down the ladder. The first version lost the figure, because the next `op` opened a new plot before it was stored in a variable.
