@@ -20,7 +20,7 @@ Typical corner, 27 C, VDD 1.2 V, code 14. Nominal VREF 599.85 mV.
 | mirror pmos a | 1 | 0.697 mV | -0.7560 | 0.76 |
 | mirror pmos b | 1 | 0.697 mV | +2.0620 | 2.06 |
 | mirror pmos c | 1 | 0.697 mV | -1.3120 | 1.31 |
-| degeneration a | 8 | 0.625 % | -0.1870 | 0.53 |
+| degeneration a | 8 | 0.625 % | -0.1860 | 0.53 |
 | degeneration b | 8 | 0.625 % | +0.5130 | 1.45 |
 | degeneration c | 8 | 0.625 % | -0.3250 | 0.92 |
 | amplifier input offset | 1 | 0.393 mV | -2.3360 | 2.34 |
