@@ -1,14 +1,19 @@
 Sorva design review
 ===================
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second review
-of the plan added cases 12 to 14. Each finding is kept below with its severity, the fix taken and
-the run that covers it. Serious findings break the function at some corner; margin findings cost
-accuracy or correct a number.
+The plan was reviewed before design work (findings 1 to 11), three cases were added while the
+first circuit was built (S1 to S3), and the revision after the first circuit was reviewed in a
+second round (findings 12 to 17). The first circuit's own review found two serious faults, T1 and
+T2. Each is kept below with its severity, the fix taken and the run that covers it. Serious
+findings break the function at some corner; margin findings cost accuracy or correct a number.
 
-Figures are from the schematic (transistor netlists with estimated wire loads, the trim logic as
-RTL in d_cosim) in ``signoff run signoff/sorva.toml``, listed as tt, slow and fast, unless the
-figure names another run. Nothing here has been run on a drawn or extracted core yet.
+Figures are from ``signoff run signoff/sorva.toml`` with the core (``sorva_bgr``: core, amplifier
+and ladder) extracted from its layout, capacitance only, and the start-up block, comparator and
+trim logic (RTL in d_cosim) as schematics. They are listed as tt, slow and fast unless the figure
+names another corner or run.
+
+First round and the first circuit
+---------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +109,7 @@ figure names another run. Nothing here has been run on a drawn or extracted core
      - R2/R1 is 7.1 from the kit's VBE slope.
      - tc_box and tc_box_tt
      - 19.1, 42.6 and 19.5 ppm/C.
-   * - 12
+   * - S1
      - A release level set by a MOS threshold moves apart from VBE at ss 85 C and ff 0 C, so the
        leg never releases or releases inside the dead band.
      - serious
@@ -116,7 +121,7 @@ figure names another run. Nothing here has been run on a drawn or extracted core
        through the ramp (startup_pd bench), 5 seeds at 1.14 and 1.32 V each
      - Slow at 85 C: 34.2 to 36.2 us, and 30.0 to 31.5 us from PD. Fast at 0 C: 17.5 to 18.4 us,
        and 14.7 to 15.7 us from PD. All 40 runs settle.
-   * - 13
+   * - S2
      - Code 15 has one closed switch in series and code 16 four, so the centre step is one unit plus
        3 Ron and the rounding error grows by 4 Ron I.
      - margin
@@ -124,7 +129,7 @@ figure names another run. Nothing here has been run on a drawn or extracted core
        4 Ron I = 0.16 mV (34 Ohm, 1.2 uA), for 1.33 + 1.17 + 0.16 + 0.1 = 2.8 mV against 3 mV.
      - rows ladder_switch (at most 40 Ohm) and ladder_step_15_16 (0.8 to 1.2 LSB)
      - 31.1, 33.5 and 32.2 Ohm. Step 1.04, 1.05 and 0.92 LSB.
-   * - 14
+   * - S3
      - TRIM_MODE may rise while VREF is still settling after power-up or power-down, and the MSB can
        be decided 60 us later on an unsettled VREF.
      - serious
@@ -134,3 +139,152 @@ figure names another run. Nothing here has been run on a drawn or extracted core
        startup_from_power_down_settled_for_trim (PD held high through the ramp): VREF within
        0.1 mV, at most 150 us
      - 44.2, 62.7 and 33.5 us; from PD 44.7, 62.5 and 28.4 us.
+
+Second round and the first circuit's faults
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 24 18 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Measured
+   * - T1
+     - At cross_fast the nominal code was 26 and three of ten samples stopped at code 31, one
+       trimming to 588.8 mV. The untrimmed sigma was 10.1 mV.
+     - serious
+     - R1, R2A and R2B carry the output resistor's rppd share at code 14, every core resistor is a
+       string of one rhigh unit and the ladder's rppd unit, Q1 of 8 and Q2 of 64, amplifier offset
+       sigma 0.39 mV, design centre at code 14.
+     - trim_code_margin (codes 1 to 30, 10 samples at five corners), vref_trimmed_crossings,
+       vref_trimmed_mismatch
+     - Nominal codes 14, 13, 15, 11 (cross_slow) and 19 (cross_fast). Over the 50 samples the codes
+       run from 7 to 26 and VREF after trim from 598.78 to 601.54 mV.
+   * - T2
+     - After the 10 us ramp at tt VREF peaked at 0.92 V (53 % above final) for about 5 us, and
+       at 0.65 V after a PD pulse, because the leg released on an overshoot of the core current.
+     - serious
+     - STARTUP-FIX
+     - startup_peak and startup_from_power_down_peak at every corner, and their slow 85 C and fast
+       0 C crossings on 5 samples at 1.14 and 1.32 V
+     - STARTUP-PEAKS
+   * - 12
+     - With R1 and R2 given the rppd share and R2/R1 left at 7.1, the TC at tt rises to about
+       180 ppm/C.
+     - serious
+     - R2/R1 re-centred in the same change: R1 is 5 rhigh and 4 rppd units, R2A and R2B 41 and
+       41 each.
+     - tc_box and tc_box_tt at five corners
+     - 1.8 ppm/C at tt, 16.7 at slow, 38.5 at fast, 16.6 at cross_slow and 15.0 at cross_fast
+       (``signoff sim signoff/sorva.toml tc --samples 0`` at each corner).
+   * - 13
+     - The branch current still moves 25 % with rhigh, so the crossings sit 2 codes further out
+       than a linear split suggests.
+     - margin
+     - Design centre at code 14 (untrimmed bench at b3, b2 and b1 with the half unit in).
+     - trim_code_margin
+     - Codes 11 at cross_slow and 19 at cross_fast, as the review expected (9.8 and 19.6).
+   * - 14
+     - An untrimmed sigma of 6 mV is out of reach with the first circuit's terms, and at cross_fast
+       a 3-sigma sample ends at code 31.
+     - serious
+     - The sigma is budgeted term by term (table below), and its largest terms were cut: Q1 of 8,
+       amplifier offset 0.39 mV, R1 and R3 from 2 um by 35 um rhigh units.
+     - own row untrimmed_sigma_budget (at most 7 mV, 30 samples at tt)
+     - 5.74 mV over 30 samples on the extracted core, against 6.53 mV budgeted.
+   * - 15
+     - vref_trimmed_mismatch is locked to tt, slow and fast, so the case that failed at cross_fast
+       is never rerun, and the CI time is not restated.
+     - serious
+     - Own row vref_trimmed_crossings: trim.vref 0.597 to 0.603 V, 10 samples, cross_slow and
+       cross_fast. The CI time is restated in the datasheet.
+     - vref_trimmed_crossings
+     - 599.26 to 600.99 mV at cross_slow, 599.47 to 600.88 mV at cross_fast.
+   * - 16
+     - With Q1 of 8 the eight start-up detectors pass only Q1's current against the quarter-leg
+       reference, so release moves to 81 % of the final current at tt and 86 % at slow.
+     - margin
+     - STARTUP-16
+     - startup rows on mismatch samples at slow, fast and the start-up crossings
+     - STARTUP-16-FIG
+   * - 17
+     - Turning one group's mismatch off with ``mm_ok=0`` shifts every later random draw, so a split
+       of the sigma by sample runs is not paired.
+     - margin
+     - One-point sensitivities times each device's sigma (``make budget``); sample runs confirm the
+       total only.
+     - the budget below
+     - Budget 6.53 mV against 5.74 mV over 30 samples.
+
+Untrimmed VREF sigma budget
+---------------------------
+
+Each term moves one device by its own sigma in a copy of the schematic netlists at tt, 27 C and
+code 14, reads the change of VREF, and scales it by the root of the group's count
+(``make budget``, ``doc/budget.py``). The resistor unit sigma comes from 400 instances under the
+kit's mismatch library, the npn13G2 term from the kit's 10 % area sigma per instance, the MOS terms
+from the kit's threshold mismatch, and the amplifier term from the sizing result's offset sigma.
+
+=============================== ======= ============ ================ ===========
+Group                           Devices Device sigma One device (mV)  Term (mV)
+=============================== ======= ============ ================ ===========
+Q1                              8       2.59 mV VBE  +1.720           4.86
+Q2                              64      2.59 mV VBE  -0.194           1.55
+amplifier input offset          1       0.393 mV     -2.336           2.34
+mirror pmos b                   1       0.697 mV     +2.062           2.06
+degeneration b (rhigh)          8       0.625 %      +0.513           1.45
+mirror pmos c                   1       0.697 mV     -1.312           1.31
+degeneration c (rhigh)          8       0.625 %      -0.325           0.92
+mirror pmos a                   1       0.697 mV     -0.756           0.76
+R1 rhigh                        5       0.625 %      -0.322           0.72
+R3 rhigh                        24      0.625 %      +0.146           0.72
+degeneration a (rhigh)          8       0.625 %      -0.186           0.53
+R2B rhigh                       41      0.625 %      -0.074           0.47
+R2A rhigh                       41      0.625 %      +0.027           0.17
+rppd parts and ladder units     104     0.671 %      under 0.03       0.08
+=============================== ======= ============ ================ ===========
+
+The root sum of squares is 6.53 mV. The 30-sample run on the extracted core gives 5.74 mV
+(``signoff sim signoff/sorva.toml untrimmed --corner tt --samples 30``).
+
+Reach at each corner
+--------------------
+
+The reach is the distance from the nominal code to code 0 and to code 31, in mV at that corner's
+LSB (ladder bench, extracted core), over the budgeted sigma of 6.53 mV.
+
+=========== ============ ======== =============== ================ ========== ===========
+Corner      Nominal code LSB (mV) To code 0 (mV)  To code 31 (mV)  Down       Up
+=========== ============ ======== =============== ================ ========== ===========
+tt          14           1.87     26.2            31.8             4.0 sigma  4.9 sigma
+slow        13           1.56     20.2            28.0             3.1 sigma  4.3 sigma
+fast        15           2.54     38.0            40.6             5.8 sigma  6.2 sigma
+cross_slow  11           2.25     24.8            45.1             3.8 sigma  6.9 sigma
+cross_fast  19           1.63     30.9            19.5             4.7 sigma  3.0 sigma
+=========== ============ ======== =============== ================ ========== ===========
+
+Trim error budget
+-----------------
+
+The trim error is half an LSB at res bcs (1.27 mV at fast), 3 sigma of the comparator's offset and
+input-referred noise in root sum of squares (3 x (0.39 mV, 30 uV) = 1.17 mV at fast), four closed
+switches at the leg current (4 x 31 Ohm x 1.3 uA = 0.16 mV) and settling (0.1 mV), 2.70 mV against
+3 mV. The noise is an estimate from ``.noise`` of the preamplifier and the StrongARM's input pair
+(comp_noise bench), because ngspice has no periodic noise analysis and its devices are silent in
+transient. The kit's poly resistors were checked to make noise in ``.noise``
+(``tests/test_resistor_noise.py``). The noise reads 23.7, 21.1 and 29.9 uV at tt, slow and fast.
+
+Planted faults
+--------------
+
+=============================== ==================================================== ==================
+Fault                           Slip                                                  Caught by
+=============================== ==================================================== ==================
+startup_never_releases          detector bases wired to vss, so ready never rises     spec:startup
+npn_column_left_as_dummies      the npn array's inner columns stop one short, so a    lvs of sorva_bgr
+                                column of Q2 sites is drawn as dummies
+=============================== ==================================================== ==================
