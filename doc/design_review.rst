@@ -44,10 +44,11 @@ figure names another run. Nothing here has been run on a drawn or extracted core
      - Below about 40 % of its current the core's va - vb is under the amplifier offset, so a
        start-up that releases on any current lets samples collapse or hang.
      - serious
-     - Eight npn13G2 at va against a quarter-scale copy of a mirror leg. Release comes at about
-       80 % of the final current, and the copy is switched out once released.
+     - Eight npn13G2 at va against an eighth-scale copy of a mirror leg and the keeper. Release
+       comes at 62 to 90 % of the final current, where va - vb is 9 mV or more, and the copy is
+       switched out once released.
      - startup on 5 mismatch seeds at slow and at fast (row startup_mismatch)
-     - 37.9 to 38.5 us at slow, 18.4 to 18.7 us at fast (limit 100 us).
+     - 39.4 to 40.0 us at slow, 19.6 to 19.9 us at fast (limit 100 us).
    * - 4
      - The last decision and TRIM_DONE on one edge let a tester store the trial bit.
      - serious
@@ -114,8 +115,8 @@ figure names another run. Nothing here has been run on a drawn or extracted core
        level, which cured the last failing restart.
      - rows startup_slow_hot and startup_fast_cold, and the same two crossings with PD held high
        through the ramp (startup_pd bench), 5 seeds at 1.14 and 1.32 V each
-     - Slow at 85 C: 34.2 to 36.2 us, and 30.0 to 31.5 us from PD. Fast at 0 C: 17.5 to 18.4 us,
-       and 14.7 to 15.7 us from PD. All 40 runs settle.
+     - Slow at 85 C: 37.2 to 39.0 us, and 30.7 to 32.0 us from PD. Fast at 0 C: 18.7 to 19.6 us,
+       and 14.4 to 14.7 us from PD. All 40 runs settle.
    * - 13
      - Code 15 has one closed switch in series and code 16 four, so the centre step is one unit plus
        3 Ron and the rounding error grows by 4 Ron I.
@@ -133,4 +134,4 @@ figure names another run. Nothing here has been run on a drawn or extracted core
      - rows startup_settled_for_trim (after the ramp and after a power-down pulse) and
        startup_from_power_down_settled_for_trim (PD held high through the ramp): VREF within
        0.1 mV, at most 150 us
-     - 44.2, 62.7 and 33.5 us; from PD 44.7, 62.5 and 28.4 us.
+     - 45.3, 53.4 and 33.8 us; from PD 40.1, 42.4 and 28.4 us.

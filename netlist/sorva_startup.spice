@@ -1,6 +1,6 @@
 .subckt sorva_startup vdd vss pg va pd ready
 
-* detector, eight npn13G2 at the current density of q1, so it sinks twice the q1 current
+* detector, eight npn13G2 at the current density of q1, so it sinks the q1 current
 * self-heating is off in every npn13G2 here: at 0.1 uA it is under 1 mK, and the thermal node
 * stalls the solver at zero current
 XQDA col va vss vss npn13G2 Nx=1 selft=0
@@ -17,15 +17,17 @@ XQDH col va vss vss npn13G2 Nx=1 selft=0
 * detectors out of saturation while det is high
 XMCS det va col vss sg13_lv_nmos w=20u l=10u ng=1
 
-* reference, a quarter-scale copy of one mirror leg, switched in while ready is low
-* q1 carries 26 to 35 % of a leg at the final point, so eight detectors pass a quarter leg at
-* about 80 % of the final current, above the dead band; once released only the keeper holds det,
-* and the leg pulls again only when the core has collapsed
-XMREF nref pg sref vdd sg13_lv_pmos w=0.55u l=6.85u ng=1
-XRREF vdd sref vss rhigh w=0.5u l=123.4u
+* reference, an eighth of a mirror leg at the leg's length and current density, switched in
+* while ready is low; the rhigh is eight times a leg's degeneration, 1.6 MOhm
+* q1 carries 30 to 80 % of a leg at the final point over the corners, so the detectors outweigh
+* reference and keeper at 62 to 90 % of the final current, where va - vb is 9 mV or more
+* (below 20 to 40 % va and vb are within 1 mV and the amplifier's offset decides)
+* once released only the keeper holds det
+XMREF nref pg sref vdd sg13_lv_pmos w=0.36u l=3.5u ng=1
+XRREF vdd sref vss rhigh w=0.5u l=491u
 XMHY det ready nref vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 
-* keeper, about 20 nA, defines det while the core carries no current
+* keeper, 90 to 230 nA over the corners, defines det while the core carries no current
 XMKP det vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1
 
 * ready = nor(det, pd), long devices to limit the crossover current on the slow det edge
@@ -40,8 +42,12 @@ XMS2P start pd n2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XMS1N start ready vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMS2N start pd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 
-* pull-down on pg
-XMPU pg start vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* pull-down on pg, current-limited
+* 2.4 to 5.1 uA over the corners with pg at 0.5 V, enough to overcome the second stage after
+* power-down, so the core current ramps instead of being driven to 2.5 times its final value
+* at twice the length the core dipped below the keeper after each release at fast, 0 C,
+* 1.32 V, and the leg pulled again on every dip until the solver stopped
+XMPU pg start vss vss sg13_lv_nmos w=0.15u l=5u ng=1
 
 * wire load, estimated from the floorplan
 XCWDET det vss cparasitic c=5f

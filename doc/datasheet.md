@@ -18,7 +18,7 @@ Sorva is a 600 mV bandgap reference hard macro on IHP SG13G2. A Banba current-mo
 
 ## Operation
 
-With PD low the core starts by itself once VDD rises. A start-up leg pulls the mirror gates low until the diodes conduct and the core carries about 80 % of its final current, then releases and stays off. VREF is within 1 % of its final value 40 us after the start of a 10 us supply ramp at every corner, and within 0.1 mV after 65 us. The same holds after PD falls, whether PD was raised after power-up or held high through the ramp. In power-down a transmission gate isolates the amplifier's bias low-pass, which keeps its level for the restart and draws no current. The leg releases on an overshoot of the core current, so VREF rises to about 0.9 V for about 5 us before it settles, as the start-up plot below shows.
+With PD low the core starts by itself once VDD rises. A start-up leg sinks 2.4 to 5.1 uA from the mirror gates until the diodes conduct and the core carries 62 to 90 % of its final current, then releases and stays off. VREF is within 1 % of its final value 45 us after the start of a 10 us supply ramp at every corner, and within 0.1 mV after 65 us. The same holds after PD falls, whether PD was raised after power-up or held high through the ramp. In power-down a transmission gate isolates the amplifier's bias low-pass, which keeps its level for the restart and draws no current. After a power-down pulse VREF rises to its final value with at most 0.4 % overshoot. After the supply ramp, or when PD was held high through it, the amplifier's second stage is still parked when the leg releases, and when it leaves the park it drives the core to up to twice its final current. VREF then rises to 0.78 to 0.97 V for about 5 us before it settles, as the start-up plot below shows.
 
 The code on TRIM[4:0] moves VREF in steps of about 2 mV (1.6 mV at res wcs, 2.7 mV at res bcs). Code 16 is the centre of the range. The pins are static, and a change of code settles to 0.1 mV within half a trim clock.
 
@@ -44,17 +44,19 @@ Figures are from the schematic, with transistor netlists, estimated wire loads a
 | Supply current, comparator idle | 9 uA at tt (5 uA stretch) | 4.90 uA | | |
 | PSRR at 1 kHz | 40 dB min | 61.9 dB | 61.4 dB | 53.2 dB |
 | Loop phase margin | 55 deg min | 82.9 deg | 82.4 deg | 83.5 deg |
-| Start-up to 1 %, ramp and power-down | 100 us | 25.7 us | 38.1 us | 18.7 us |
-| Start-up, 5 mismatch samples | 100 us | | 38.5 us | 18.7 us |
-| Settling to 0.1 mV before the first trim decision | 150 us | 44.2 us | 62.7 us | 33.5 us |
-| Start-up to 1 % with PD held high through the ramp, from the fall of PD | 100 us | 22.1 us | 33.8 us | 14.9 us |
-| Settling to 0.1 mV from the fall of PD, PD held high through the ramp | 150 us | 44.7 us | 62.5 us | 28.4 us |
+| Start-up to 1 %, ramp and power-down | 100 us | 27.9 us | 39.5 us | 19.7 us |
+| Start-up, 5 mismatch samples | 100 us | | 40.0 us | 19.9 us |
+| Settling to 0.1 mV before the first trim decision | 150 us | 45.3 us | 53.4 us | 33.8 us |
+| Start-up to 1 % with PD held high through the ramp, from the fall of PD | 100 us | 22.0 us | 32.6 us | 14.6 us |
+| Settling to 0.1 mV from the fall of PD, PD held high through the ramp | 150 us | 40.1 us | 42.4 us | 28.4 us |
+| VREF overshoot after the ramp and after power-down | 10 % | 42.3 % | 38.0 % | 35.0 % |
+| VREF overshoot with PD held high through the ramp | 10 % | 42.0 % | 38.0 % | 35.0 % |
 | Comparator offset sigma, 20 samples | 0.5 mV | 0.32 mV | 0.29 mV | 0.39 mV |
 | Ladder switch resistance | 40 Ohm | 31.1 Ohm | 33.5 Ohm | 32.2 Ohm |
 | Step from code 15 to 16 | 0.8 to 1.2 LSB | 1.04 LSB | 1.05 LSB | 0.92 LSB |
 | Untrimmed VREF sigma, 30 samples | reported | 10.1 mV | | |
 
-The supply current includes 8.6 nA of logic cell leakage, an estimate from the kit's Liberty, because the logic runs as RTL. Start-up was also run at the crossings of the corners, 5 mismatch samples at 1.14 V and at 1.32 V each. With slow transistors at 85 C it settles in 34.2 to 36.2 us, and with fast transistors at 0 C in 17.5 to 18.4 us. With PD held high through the ramp, the same crossings settle in 30.0 to 31.5 us and 14.7 to 15.7 us after PD falls.
+The supply current includes 8.6 nA of logic cell leakage, an estimate from the kit's Liberty, because the logic runs as RTL. Start-up was also run at the crossings of the corners, 5 mismatch samples at 1.14 V and at 1.32 V each. With slow transistors at 85 C it settles in 37.2 to 39.0 us, and with fast transistors at 0 C in 18.7 to 19.6 us. With PD held high through the ramp, the same crossings settle in 30.7 to 32.0 us and 14.4 to 14.7 us after PD falls. The overshoot rows are missed at every corner and crossing (29 to 61 %), for the reason given under Operation.
 
 ## Plots
 

@@ -62,3 +62,21 @@ Power-up with PD held high was not a bench until this fix. With the switch open 
 ## Comparator bench stopped near balance
 
 The comp bench found the offset by bisection, with `alterparam` and `reset` between transients. Once the target came within about 0.1 mV of balance, every later transient stopped with 'timestep too small' on inp at a clock edge, and the sigma read 0.77 mV at tt. The same step run alone in a fresh deck finished. The target is now moved with `alter` on its source, which needs no reset, and the bench integrates by the trapezoidal rule with a charge tolerance of 1e-16 C, since both gear and the default tolerance still stopped at a clock edge in 2 of 60 mismatch runs. The sigma over 20 samples is 0.32 mV at tt.
+
+## VREF overshoot at start-up
+
+After the 10 us ramp VREF peaked at 0.878 V at tt, 45 % above its final 0.604 V, and at 43 % with PD held high through the ramp (startup_pd bench). After a power-down pulse it peaked at 10 % at tt and at up to 34 % over the corners and their mismatch samples. Two causes were found, one for each case.
+
+- After power-down the 1 um by 0.5 um pull-down drove pg to within 10 mV of VSS. The reference was still sized for the earlier mirror (2.15 um by 6.85 um with 4 rhigh units) and passed about half a leg with pg that low, so the core reached 2.5 times its final current before ready rose.
+- After the ramp, and after PD falls when it was held high through the ramp, the amplifier's bias low-pass starts near VDD, so x is still parked at VDD when the leg releases. When the bias copy outweighs the park keeper 3 to 10 us later, x falls about 0.35 V to its working level and drags pg down by nearly as much through the 3.9 pF Miller capacitor, because nothing else holds pg. The core then carries 1.6 to 2 times its final current. With the park removed in a trial deck, a current-limited leg gave 0.3 % at tt.
+
+Q1 carries 30 to 80 % of a leg at the final point over the corners, not the 26 to 35 % the quarter-scale reference assumed, so no ratio of detector to leg current marks the final point at every corner.
+
+Attempts, each in a deck of its own at tt before the corners:
+
+1. An eighth-scale reference alone. The peaks stayed at 44 and 42 %, because the pull-down still drove pg to VSS.
+2. A current-limited pull-down of 0.15 um by 10 um with the eighth-scale reference. The peak after power-down fell below 0.6 % at every corner and crossing, but after the ramp and with PD held high it stayed at 24 to 49 %, since that overshoot comes from the parked amplifier after release. At fast, 0 C, 1.32 V one mismatch sample then stopped in the solver. After the restart from power-down the core dipped below the keeper's hold point, and the leg pulled again on every dip.
+3. A diode-connected half-scale copy of a leg with a 2 MOhm sink on pg, to hold pg while x leaves VDD. After the ramp the amplifier pulled the core up against the copy with x still at VDD, so the overshoot came on release instead (38 %). After power-down the second stage held the core at 22 % and ready never rose. Even an ideal 250 kOhm source at the final level of pg left 8 %.
+4. An abort latch. Two detectors against the released eighth-scale reference set a latch that pulled pg to VDD until ready fell, so the leg started again with x free. At tt the peak fell to 11 %, limited by va lagging the leg current. Because Q1 carries up to 80 % of a leg at the fast corner, that comparator would trip at the final point there, so it was dropped.
+
+The fix taken is attempt 2 with the pull-down shortened to 0.15 um by 5 um (2.4 to 5.1 uA), which ends the repeated pulls. After a power-down pulse VREF now peaks at most 0.4 % above its final value over the corners, the crossings and their mismatch samples, and every settling row is met. The rows startup_peak and startup_from_power_down_peak remain missed after the ramp and with PD held high (29 to 61 %). They need x to leave the park near its working level, which is a change to the amplifier. In a trial deck with x parked on the first stage's mirror node instead of VDD, the peaks at tt were 1.4 % after the ramp and 13 % with PD held high, so that change needs design work of its own.
