@@ -107,3 +107,11 @@ Attempts, each in a deck of its own at tt before the corners:
 4. An abort latch. Two detectors against the released eighth-scale reference set a latch that pulled pg to VDD until ready fell, so the leg started again with x free. At tt the peak fell to 11 %, limited by va lagging the leg current. Because Q1 carries up to 80 % of a leg at the fast corner, that comparator would trip at the final point there, so it was dropped.
 
 The fix taken is attempt 2 with the pull-down shortened to 0.15 um by 5 um (2.4 to 5.1 uA), which ends the repeated pulls. After a power-down pulse VREF now peaks at most 0.4 % above its final value over the corners, the crossings and their mismatch samples, and every settling row is met. The rows startup_peak and startup_from_power_down_peak remain missed after the ramp and with PD held high (29 to 61 %). They need x to leave the park near its working level, which is a change to the amplifier. In a trial deck with x parked on the first stage's mirror node instead of VDD, the peaks at tt were 1.4 % after the ramp and 13 % with PD held high, so that change needs design work of its own.
+
+Three further attempts changed the amplifier, each in the sign-off benches on the schematic (`signoff sim signoff/sorva.toml startup --schematic` and `startup_pd`), at tt before the corners.
+
+5. Two series nmos (0.5 um by 1 um, gates on park and on PD's inverse) join the bias low-pass to pg while the bias is absent, so the bias follows the leg's pull. The peaks fell to 20 % after the ramp and 17 % with PD held high at tt, and to 1.3 % and 3.2 % at fast, but stayed at 29 to 32 % at slow and cross_slow. The park still released x from VDD in the middle of the pull, 0.27 V, and pg followed it to 0.04 V.
+6. The same with the park of x removed. Every peak fell below 1 % at tt, slow, fast, cross_slow and the slow 85 C and fast 0 C crossings, but after the power-down pulse at cross_fast the leg and the amplifier fell into the old relaxation (x free in power-down follows pg down, the second stage pulls pg back on release) until the solver stopped. Settling at slow grew to 81 us after the ramp.
+7. Attempt 6 with the pull-down at 0.15 um by 10 um: no run stopped, but settling at tt took 101 us against the 100 us row. At 0.15 um by 2.5 um the ramp at fast, 0 C, 1.32 V stopped in the solver at 24 us.
+
+The peak rows stay on the pending list with the figures of the fix taken above. Parking x away from VDD without the relaxation needs a change to the amplifier's second stage that was not found in these attempts.
