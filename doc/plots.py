@@ -19,9 +19,14 @@ RUNS = ROOT / "build" / "signoff"
 
 
 def simulate(bench, corner):
-    """One plain-corner run; the bench's folder is emptied by the next run, so read it at once."""
-    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
-                   cwd=ROOT, check=True, capture_output=True)
+    """One plain-corner run; the bench's folder is emptied by the next run, so read it at once.
+
+    signoff sim exits non-zero when a row is missed, so the run is judged by the files it left.
+    """
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
+                          cwd=ROOT, capture_output=True, text=True)
+    if "runs in" not in done.stdout:
+        sys.exit(f"signoff sim {bench} at {corner} did not run:\n{done.stdout}{done.stderr}")
     folders = sorted((RUNS / f"sorva.sim.{bench}" / "spec" / bench).glob(f"{corner}*"))
     if len(folders) != 1:
         sys.exit(f"expected one run folder for {bench} at {corner}, found {len(folders)}")

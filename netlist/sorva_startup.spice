@@ -42,12 +42,10 @@ XMS2P start pd n2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XMS1N start ready vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMS2N start pd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 
-* pull-down on pg, current-limited
-* 2.4 to 5.1 uA over the corners with pg at 0.5 V, enough to overcome the second stage after
-* power-down, so the core current ramps instead of being driven to 2.5 times its final value
-* at twice the length the core dipped below the keeper after each release at fast, 0 C,
-* 1.32 V, and the leg pulled again on every dip until the solver stopped
-XMPU pg start vss vss sg13_lv_nmos w=0.15u l=5u ng=1
+* pull-down on pg, strong enough to overpower the second stage at full drive
+* a current-limited pull-down (0.15 um by 5 um) left a dc state with the leg on and the core at
+* a quarter of its current, which the temperature sweeps and the untrimmed samples fell into
+XMPU pg start vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * wire load, estimated from the floorplan
 XCWDET det vss cparasitic c=5f

@@ -106,7 +106,7 @@ Attempts, each in a deck of its own at tt before the corners:
 3. A diode-connected half-scale copy of a leg with a 2 MOhm sink on pg, to hold pg while x leaves VDD. After the ramp the amplifier pulled the core up against the copy with x still at VDD, so the overshoot came on release instead (38 %). After power-down the second stage held the core at 22 % and ready never rose. Even an ideal 250 kOhm source at the final level of pg left 8 %.
 4. An abort latch. Two detectors against the released eighth-scale reference set a latch that pulled pg to VDD until ready fell, so the leg started again with x free. At tt the peak fell to 11 %, limited by va lagging the leg current. Because Q1 carries up to 80 % of a leg at the fast corner, that comparator would trip at the final point there, so it was dropped.
 
-The fix taken is attempt 2 with the pull-down shortened to 0.15 um by 5 um (2.4 to 5.1 uA), which ends the repeated pulls. After a power-down pulse VREF now peaks at most 0.4 % above its final value over the corners, the crossings and their mismatch samples, and every settling row is met. The rows startup_peak and startup_from_power_down_peak remain missed after the ramp and with PD held high (29 to 61 %). They need x to leave the park near its working level, which is a change to the amplifier. In a trial deck with x parked on the first stage's mirror node instead of VDD, the peaks at tt were 1.4 % after the ramp and 13 % with PD held high, so that change needs design work of its own.
+Attempt 2 with the pull-down shortened to 0.15 um by 5 um (2.4 to 5.1 uA) was taken first. It ended the repeated pulls, and after a power-down pulse VREF peaked at most 0.4 % above its final value. The first CI run on the extracted core then showed that the weaker pull-down leaves a dc state with the leg on and the core near a quarter of its current: the tc bench's temperature sweep fell into it (14590 ppm/C at tt, no operating point at fast), and 2 of the 30 untrimmed samples read a dead core at 0.125 V. The second stage at full drive outweighs 2.4 uA, so the dead band is no longer left by force. The pull-down is back at 1 um by 0.5 um with the eighth-scale reference (attempt 1), which passes every settling row at the corners, the crossings and their samples, and the peak rows stay missed at 40 to 64 %.
 
 Three further attempts changed the amplifier, each in the sign-off benches on the schematic (`signoff sim signoff/sorva.toml startup --schematic` and `startup_pd`), at tt before the corners.
 
@@ -114,4 +114,4 @@ Three further attempts changed the amplifier, each in the sign-off benches on th
 6. The same with the park of x removed. Every peak fell below 1 % at tt, slow, fast, cross_slow and the slow 85 C and fast 0 C crossings, but after the power-down pulse at cross_fast the leg and the amplifier fell into the old relaxation (x free in power-down follows pg down, the second stage pulls pg back on release) until the solver stopped. Settling at slow grew to 81 us after the ramp.
 7. Attempt 6 with the pull-down at 0.15 um by 10 um: no run stopped, but settling at tt took 101 us against the 100 us row. At 0.15 um by 2.5 um the ramp at fast, 0 C, 1.32 V stopped in the solver at 24 us.
 
-The peak rows stay on the pending list with the figures of the fix taken above. Parking x away from VDD without the relaxation needs a change to the amplifier's second stage that was not found in these attempts.
+The peak rows stay on the pending list with the figures of the design as it stands. Parking x away from VDD without the relaxation needs a change to the amplifier's second stage that was not found in these attempts.
