@@ -33,49 +33,48 @@ First round and the first circuit
        with 2 pF hold capacitors between it and the StrongARM.
      - comp bench with VREF's own 600 kOhm and 2 pF on inp (row comp_offset_sigma, 20 samples);
        vref_trimmed rows
-     - Offset sigma 0.32, 0.29 and 0.39 mV. Kick on VREF 0.81 mV at tt. VREF after trim 599.73,
-       599.39 and 600.33 mV.
+     - Offset sigma 0.32, 0.29 and 0.39 mV. Kick on VREF 0.81 mV at tt (first circuit's run, the
+       comparator is unchanged). VREF after trim 599.90, 599.95 and 600.98 mV.
    * - 2
      - One npn13G2 for Q1 with 10 % area sigma per instance gives 13 to 16 mV untrimmed sigma, and
        2 to 9 % of samples fall beyond the 31-LSB reach.
      - serious
-     - Q1 of four and Q2 of 32 separate instances, never ``m=``. The mirror degeneration, R1 and R3
-       were widened once the untrimmed run showed rhigh mismatch as the largest term (7.1 mV from
-       the 0.5 um degeneration alone).
+     - Q1 of 8 and Q2 of 64 separate instances, never ``m=`` (see T1 and 14). The mirror
+       degeneration, R1 and R3 are strings of a 2 um by 35 um rhigh unit.
      - untrimmed_sigma (30 samples); vref_trimmed_mismatch (10 samples at each corner)
-     - Untrimmed sigma 10.1 mV against the 7 mV the plan expected, with HBT 5.7 mV and MOS 4.5 mV
-       in 12-sample splits outside CI. All 30 trimmed samples within 598.97 to 601.38 mV.
+     - Untrimmed sigma 5.74 mV (10.1 mV in the first circuit). All 30 trimmed samples within
+       598.78 to 601.54 mV.
    * - 3
      - Below about 40 % of its current the core's va - vb is under the amplifier offset, so a
        start-up that releases on any current lets samples collapse or hang.
      - serious
-     - Eight npn13G2 at va against a quarter-scale copy of a mirror leg. Release comes at about
-       80 % of the final current, and the copy is switched out once released.
+     - Eight npn13G2 at va against an eighth-scale copy of a mirror leg and the keeper (see 16).
+       The copy is switched out once released.
      - startup on 5 mismatch seeds at slow and at fast (row startup_mismatch)
-     - 37.9 to 38.5 us at slow, 18.4 to 18.7 us at fast (limit 100 us).
+     - 40.0 to 40.4 us at slow, 19.5 to 20.9 us at fast (limit 100 us).
    * - 4
      - The last decision and TRIM_DONE on one edge let a tester store the trial bit.
      - serious
      - Decisions on rising edges 3 to 7, TRIM_DONE on edge 8.
      - trim bench, whose tester latches TRIM_Q while TRIM_DONE is high; the fsm bench is not built
        (pending)
-     - Codes 18, 20 and 15 stored and applied, VREF within 0.7 mV of 600 mV.
+     - Codes 14, 13 and 15 stored and applied, VREF within 1.0 mV of 600 mV.
    * - 5
      - A core that never starts reads as settled at once and as 0 uA.
      - serious
      - Every bench leaves its figure unmeasured unless VREF is between 0.55 and 0.65 V and every
        awaited edge is found.
      - planted fault ``startup_never_releases`` (detector bases on vss) against the startup row
-     - Caught: 3 of 3 corners give no figure.
+     - Caught (faults check of the run).
    * - 6
      - The sink copied from pg, the amplifier's own output, closes a positive loop that cuts the
        margin to 44 to 52 degrees.
      - serious
-     - Bias copies take pg through a 3.9 MOhm, 2 pF low-pass, and the margin is designed on the
+     - Bias copies take pg through a 3.8 MOhm, 2.1 pF low-pass, and the margin is designed on the
        whole return ratio.
      - loop bench (Tian probe between ea_out and pg)
-     - Phase margin 82.9, 82.4 and 83.5 degrees at 106, 87 and 117 kHz. Bias pole 17.9 kHz in the
-       sizing oracle.
+     - Phase margin 72.3, 72.6 and 72.3 degrees on the extracted core (77.2, 77.3 and 76.9 on the
+       schematic). Bias pole 20.2 kHz in the sizing result.
    * - 7
      - A tap-select tree at 0.6 V on 1.14 V has switches of hundreds of kOhm, so VREF misses
        0.1 mV at the decision.
@@ -83,13 +82,13 @@ First round and the first circuit
      - Binary rppd segments at the foot of the output resistor, shorted by NMOS switches with full
        gate drive, and no switch in series with VREF.
      - vref_trimmed at slow; ladder bench
-     - 599.39 mV at slow. Closed switch 31.1, 33.5 and 32.2 Ohm.
+     - 599.95 mV at slow. Closed switch 22.9, 19.5 and 31.0 Ohm.
    * - 8
      - An NMOS pull-down on VREF leaks about 12 nA/um at 85 C and adds about 100 ppm/C at fast.
      - serious
      - No device on VREF. In power-down VREF falls through the output resistor.
      - tc_box at fast
-     - 19.5 ppm/C at fast.
+     - 38.5 ppm/C at fast.
    * - 9
      - With TRIM_MODE high while VDD ramps, the FSM's reset never asserts.
      - margin
@@ -102,13 +101,13 @@ First round and the first circuit
      - Range restated as 0.50 to 0.70 V. The sizing oracle checks saturation at both ends at the
        slow corner.
      - loop and psrr at fast
-     - Phase margin 83.6 degrees and PSRR 53.2 dB at fast.
+     - Phase margin 72.3 degrees and PSRR 54.5 dB at fast.
    * - 11
      - R2/R1 near 9 gives about 480 ppm/C.
      - margin
-     - R2/R1 is 7.1 from the kit's VBE slope.
+     - R2/R1 set from the kit's VBE slope, re-centred with the rppd share (see 12).
      - tc_box and tc_box_tt
-     - 19.1, 42.6 and 19.5 ppm/C.
+     - 1.8, 16.7 and 38.5 ppm/C.
    * - S1
      - A release level set by a MOS threshold moves apart from VBE at ss 85 C and ff 0 C, so the
        leg never releases or releases inside the dead band.
@@ -119,16 +118,16 @@ First round and the first circuit
        level, which cured the last failing restart.
      - rows startup_slow_hot and startup_fast_cold, and the same two crossings with PD held high
        through the ramp (startup_pd bench), 5 seeds at 1.14 and 1.32 V each
-     - Slow at 85 C: 34.2 to 36.2 us, and 30.0 to 31.5 us from PD. Fast at 0 C: 17.5 to 18.4 us,
-       and 14.7 to 15.7 us from PD. All 40 runs settle.
+     - Slow at 85 C: 36.8 to 38.4 us, and 28.8 to 30.5 us from PD. Fast at 0 C: 18.2 to 19.0 us,
+       and 13.8 to 14.0 us from PD. All 40 runs settle.
    * - S2
      - Code 15 has one closed switch in series and code 16 four, so the centre step is one unit plus
        3 Ron and the rounding error grows by 4 Ron I.
      - margin
-     - Switches of 20 um by 0.13 um in four fingers keep Ron near 33 Ohm. The trim budget carries
-       4 Ron I = 0.16 mV (34 Ohm, 1.2 uA), for 1.33 + 1.17 + 0.16 + 0.1 = 2.8 mV against 3 mV.
+     - Switches of 20 um by 0.13 um in four fingers keep Ron at 31 Ohm or less. The trim error
+       budget below carries 4 Ron I.
      - rows ladder_switch (at most 40 Ohm) and ladder_step_15_16 (0.8 to 1.2 LSB)
-     - 31.1, 33.5 and 32.2 Ohm. Step 1.04, 1.05 and 0.92 LSB.
+     - 22.9, 19.5 and 31.0 Ohm. Step 1.04, 1.05 and 0.92 LSB.
    * - S3
      - TRIM_MODE may rise while VREF is still settling after power-up or power-down, and the MSB can
        be decided 60 us later on an unsettled VREF.
@@ -138,7 +137,7 @@ First round and the first circuit
      - rows startup_settled_for_trim (after the ramp and after a power-down pulse) and
        startup_from_power_down_settled_for_trim (PD held high through the ramp): VREF within
        0.1 mV, at most 150 us
-     - 44.2, 62.7 and 33.5 us; from PD 44.7, 62.5 and 28.4 us.
+     - 47.7, 74.1 and 37.7 us; from PD 43.3, 67.6 and 25.3 us.
 
 Second round and the first circuit's faults
 -------------------------------------------
@@ -168,10 +167,15 @@ Second round and the first circuit's faults
      - After the 10 us ramp at tt VREF peaked at 0.92 V (53 % above final) for about 5 us, and
        at 0.65 V after a PD pulse, because the leg released on an overshoot of the core current.
      - serious
-     - STARTUP-FIX
+     - Not repaired. The leg's reference is now an eighth of a leg (see 16), but the overshoot
+       comes from the amplifier: its second stage is parked at VDD while the bias is absent, and
+       when it leaves the park x falls 0.3 V and drags pg with it through the Miller capacitor.
+       Seven attempts are in the design failures. The rows stay on the pending list.
      - startup_peak and startup_from_power_down_peak at every corner, and their slow 85 C and fast
        0 C crossings on 5 samples at 1.14 and 1.32 V
-     - STARTUP-PEAKS
+     - Still missed. After the ramp and a PD pulse 45.8, 39.8 and 53.0 % (57.1 % at cross_slow),
+       with PD held high 45.2, 39.2 and 52.5 %, and 34 to 64 % at the start-up crossings. At the
+       start of this revision 45.4 % at tt.
    * - 12
      - With R1 and R2 given the rppd share and R2/R1 left at 7.1, the TC at tt rises to about
        180 ppm/C.
@@ -208,9 +212,12 @@ Second round and the first circuit's faults
      - With Q1 of 8 the eight start-up detectors pass only Q1's current against the quarter-leg
        reference, so release moves to 81 % of the final current at tt and 86 % at slow.
      - margin
-     - STARTUP-16
+     - An eighth-scale reference, 0.36 um by 3.5 um with 1.6 MOhm of rhigh (eight times a leg's
+       degeneration). With the keeper the leg releases at 62 to 90 % of the final current, where
+       va - vb is 9 mV or more.
      - startup rows on mismatch samples at slow, fast and the start-up crossings
-     - STARTUP-16-FIG
+     - Every sample run settles: 40.0 to 40.4 us at slow and 19.5 to 20.9 us at fast, 36.8 to
+       38.4 us at slow 85 C and 18.2 to 19.0 us at fast 0 C.
    * - 17
      - Turning one group's mismatch off with ``mm_ok=0`` shifts every later random draw, so a split
        of the sigma by sample runs is not paired.

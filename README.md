@@ -9,8 +9,8 @@ A Banba current-mode core with npn13G2 diodes in a 1:8 ratio makes a current tha
 
    +-------------+  va, vb   +-------------+
    | sorva_core  |---------->|  sorva_amp  |
-   | Q1 4x       |           |  two-stage  |
-   | Q2 32x      |<----------|  Miller     |
+   | Q1 8x       |           |  two-stage  |
+   | Q2 64x      |<----------|  Miller     |
    | R1 R2A R2B  |  pg       +-------------+
    | PMOS mirror |   ^
    +------+------+   +------ sorva_startup --- ready --+
@@ -33,29 +33,28 @@ The datasheet is `doc/datasheet.md`. The review of the plan and the figures that
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads, the logic as RTL in ngspice's d_cosim) in one run of `signoff run signoff/sorva.toml`, plain corners unless the row says samples. No figure comes from a layout, because the core is not drawn yet, or from the model, which is not built yet.
+The figures below are from one run of `.ci/run` on a clean clone. The core (`sorva_bgr`: core, amplifier and ladder) is drawn by `layout/sorva_bgr.py`, and every bench that contains it simulates its extracted layout with capacitance. The start-up block and the comparator are simulated from their transistor netlists and the logic as RTL in ngspice's d_cosim. The Source column says which. No figure comes from the model, which is not built yet.
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| VREF after trim | 600 mV ± 3 mV | 599.73 mV (code 18) | 599.39 mV (code 20) | 600.33 mV (code 15) | trim |
-| VREF after trim, 10 samples a corner | 600 mV ± 3 mV | 599.37 to 601.04 mV | 598.97 to 601.01 mV | 599.56 to 601.38 mV | trim |
-| Box TC, 0 to 85 C | 100 ppm/C, 60 at tt | 19.1 ppm/C | 42.6 ppm/C | 19.5 ppm/C | tc |
-| Supply current, comparator idle | 9 uA at tt (5 uA stretch) | 4.90 uA | | | idd |
-| PSRR at 1 kHz | 40 dB | 61.9 dB | 61.4 dB | 53.2 dB | psrr |
-| Loop phase margin | 55 deg | 82.9 deg | 82.4 deg | 83.5 deg | loop |
-| Start-up to 1 %, ramp then power-down | 100 us | 25.7 us | 38.1 us | 18.7 us | startup |
-| Start-up, 5 samples (own row) | 100 us | | 38.5 us | 18.7 us | startup |
-| Start-up at slow 85 C and fast 0 C, 1.14 and 1.32 V, 5 samples each (own rows) | 100 us | | 36.2 us | 18.4 us | startup |
-| Settling to 0.1 mV before the first trim decision (own row) | 150 us | 44.2 us | 62.7 us | 33.5 us | startup |
-| Start-up with PD held high through the ramp, from the fall of PD (own row) | 100 us | 22.1 us | 33.8 us | 14.9 us | startup_pd |
-| The same at slow 85 C and fast 0 C, 1.14 and 1.32 V, 5 samples each (own rows) | 100 us | | 31.5 us | 15.7 us | startup_pd |
-| Settling to 0.1 mV from the fall of PD (own row) | 150 us | 44.7 us | 62.5 us | 28.4 us | startup_pd |
-| Comparator offset sigma, 20 samples (own row) | 0.5 mV | 0.32 mV | 0.29 mV | 0.39 mV | comp |
-| Untrimmed VREF sigma, 30 samples | reported | 10.1 mV | | | untrimmed |
-| Ladder switch resistance (own row) | 40 Ohm | 31.1 Ohm | 33.5 Ohm | 32.2 Ohm | ladder |
-| Step from code 15 to 16 (own row) | 0.8 to 1.2 LSB | 1.04 LSB | 1.05 LSB | 0.92 LSB | ladder |
+| Row | Limit | tt | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| VREF after trim | 600 mV ± 3 mV | 599.90 mV (code 14) | 599.95 mV (code 13) | 600.98 mV (code 15) | extracted | trim |
+| VREF after trim, 10 samples a corner | 600 mV ± 3 mV | 599.15 to 601.08 mV | 599.02 to 600.91 mV | 598.78 to 601.54 mV | extracted | trim |
+| Trim code, 10 samples a corner (own row, also at cross_slow and cross_fast) | 1 to 30 | 9 to 20 | 8 to 20 | 10 to 20 | extracted | trim |
+| Box TC, 0 to 85 C | 100 ppm/C, 60 at tt | 1.8 ppm/C | 16.7 ppm/C | 38.5 ppm/C | extracted | tc |
+| Supply current, comparator idle | 9 uA at tt (5 uA stretch) | 4.70 uA | | | extracted | idd |
+| PSRR at 1 kHz | 40 dB | 59.0 dB | 69.0 dB | 54.5 dB | extracted | psrr |
+| Loop phase margin | 55 deg | 72.3 deg | 72.6 deg | 72.3 deg | extracted | loop |
+| Start-up to 1 %, ramp then power-down | 100 us | 30.2 us | 40.0 us | 20.8 us | extracted | startup |
+| Start-up overshoot (own row, pending) | 10 % | 45.8 % | 39.8 % | 53.0 % | extracted | startup |
+| Settling to 0.1 mV before the first trim decision (own row) | 150 us | 47.7 us | 74.1 us | 37.7 us | extracted | startup |
+| Start-up from the fall of PD, PD held high through the ramp (own row) | 100 us | 20.8 us | 31.8 us | 12.8 us | extracted | startup_pd |
+| Untrimmed VREF sigma, 30 samples (own row at 7 mV) | reported | 5.74 mV | | | extracted | untrimmed |
+| Comparator offset sigma, 20 samples (own row) | 0.5 mV | 0.32 mV | 0.29 mV | 0.39 mV | schematic | comp |
+| Comparator noise, estimate from .noise (own row) | 88 uV | 23.7 uV | 21.1 uV | 29.9 uV | schematic | comp_noise |
+| Ladder switch resistance (own row) | 40 Ohm | 22.9 Ohm | 19.5 Ohm | 31.0 Ohm | extracted | ladder |
+| Step from code 15 to 16 (own row) | 0.8 to 1.2 LSB | 1.04 LSB | 1.05 LSB | 0.92 LSB | extracted | ladder |
 
-Rows not listed have no figure yet and are on the pending list, `signoff/pending`, with their reasons. The model, the logic's own benches, the stock flow and the drawn core are not built. The plots in `doc/` (VREF against temperature after a 27 C trim, and the start-up waveform) are made by `make plots` from plain-corner runs of the same benches.
+The drawn core passes DRC and LVS and measures 372.4 um by 285.3 um (1.0624e5 um2), in `signoff run signoff/sorva_bgr.toml` (SIGNOFF PASS). The figures at the two passives-against-transistors corners, the start-up crossings and the budgets are in the datasheet and the design review. Rows not met and parts not built are on the pending list, `signoff/pending`, with their reasons: the model, the logic's own benches, the stock flow, two planted faults that wait for them, and the start-up overshoot rows. The whole run takes 88 CPU-min, 12 min on 8 cores. `doc/crossings.md` holds each block's shortest bench at the crossings of the corners, run outside CI.
 
 ## Tools
 

@@ -1,6 +1,6 @@
 # Sorva datasheet
 
-Sorva is a 600 mV bandgap reference hard macro on IHP SG13G2. A Banba current-mode core with npn13G2 diodes in a 1:8 ratio makes a current that is flat in temperature, and a copy of that current through the output resistor sets VREF, so the output needs no buffer. It drives 2 pF and no DC current, draws under 5 uA at typical, and is trimmed once at 27 C to within 3 mV. The trim code is found on chip by a successive-approximation search against a tester-forced target, read out, and applied from fuses on the static TRIM pins from then on.
+Sorva is a 600 mV bandgap reference hard macro on IHP SG13G2. A Banba current-mode core with npn13G2 diodes in a 1:8 ratio makes a current that is flat in temperature, and a copy of that current through the output resistor sets VREF, so the output needs no buffer. It drives 2 pF and no DC current, draws 4.7 uA at typical, and is trimmed once at 27 C to within 3 mV. The trim code is found on chip by a successive-approximation search against a tester-forced target, read out, and applied from fuses on the static TRIM pins from then on.
 
 ## Pins
 
@@ -18,9 +18,11 @@ Sorva is a 600 mV bandgap reference hard macro on IHP SG13G2. A Banba current-mo
 
 ## Operation
 
-With PD low the core starts by itself once VDD rises. A start-up leg sinks 2.4 to 5.1 uA from the mirror gates until the diodes conduct and the core carries 62 to 90 % of its final current, then releases and stays off. VREF is within 1 % of its final value 45 us after the start of a 10 us supply ramp at every corner, and within 0.1 mV after 65 us. The same holds after PD falls, whether PD was raised after power-up or held high through the ramp. In power-down a transmission gate isolates the amplifier's bias low-pass, which keeps its level for the restart and draws no current. After a power-down pulse VREF rises to its final value with at most 0.4 % overshoot. After the supply ramp, or when PD was held high through it, the amplifier's second stage is still parked when the leg releases, and when it leaves the park it drives the core to up to twice its final current. VREF then rises to 0.78 to 0.97 V for about 5 us before it settles, as the start-up plot below shows.
+With PD low the core starts by itself once VDD rises. A start-up leg pulls the mirror gates low until the diodes conduct and the core carries 62 to 90 % of its final current, then releases and stays off. VREF is within 1 % of its final value 41 us after the start of a 10 us supply ramp at every corner and within 0.1 mV after 75 us. The same holds after PD falls, whether PD was raised after power-up or held high through the ramp. In power-down a transmission gate isolates the amplifier's bias low-pass, which keeps its level for the restart and draws no current.
 
-The code on TRIM[4:0] moves VREF in steps of about 2 mV (1.6 mV at res wcs, 2.7 mV at res bcs). Code 16 is the centre of the range. The pins are static, and a change of code settles to 0.1 mV within half a trim clock.
+VREF overshoots during start-up. The amplifier's second stage is parked at VDD while its bias is absent, and when it leaves the park it drives the core to up to twice its final current. VREF then rises to 0.72 to 0.99 V (34 to 64 % above final over the corners and the start-up crossings) for a few microseconds before it settles, after the ramp and after every fall of PD, as the start-up plot below shows. A block that VREF feeds must tolerate this until the repair of the amplifier lands. The rows that limit the overshoot to 10 % are on the pending list.
+
+The code on TRIM[4:0] moves VREF in steps of 1.9 mV at tt (1.6 mV at res wcs, 2.5 mV at res bcs). The design centre is code 14, which the typical corner trims to. The pins are static, and a change of code settles to 0.1 mV within half a trim clock.
 
 ## Trim procedure
 
@@ -32,35 +34,54 @@ The code on TRIM[4:0] moves VREF in steps of about 2 mV (1.6 mV at res wcs, 2.7 
 
 The first comparison falls on the falling clock edge after the second rising edge, at least 60 us after TRIM_MODE rises. The wait in step 2 puts it 160 us or more after power-up or the fall of PD, where VREF has settled to 0.1 mV with margin (rows startup_settled_for_trim and startup_from_power_down_settled_for_trim below). A search started on an unsettled VREF stores a wrong code. While TRIM_MODE is low, PD is high or the start-up leg has not released, the logic is held in reset and the comparator draws no current.
 
+## Trim range
+
+The untrimmed VREF at code 14 has a sigma of 5.74 mV over 30 mismatch samples at tt on the extracted core. The budget from one-point sensitivities on the schematic is 6.53 mV, led by Q1 (4.86 mV), the amplifier's offset (2.34 mV) and the mirror (2.06 mV). The nominal code and the reach at each corner are below, with the reach in units of the budgeted sigma.
+
+| Corner | Nominal code | LSB | Reach to code 0 | Reach to code 31 | Codes over 10 samples | VREF after trim over 10 samples |
+|---|---|---|---|---|---|---|
+| tt | 14 | 1.87 mV | 4.0 sigma | 4.9 sigma | 9 to 20 | 599.15 to 601.08 mV |
+| slow | 13 | 1.56 mV | 3.1 sigma | 4.3 sigma | 8 to 20 | 599.02 to 600.91 mV |
+| fast | 15 | 2.54 mV | 5.8 sigma | 6.2 sigma | 10 to 20 | 598.78 to 601.54 mV |
+| cross_slow | 11 | 2.25 mV | 3.8 sigma | 6.9 sigma | 7 to 16 | 599.26 to 600.99 mV |
+| cross_fast | 19 | 1.63 mV | 4.7 sigma | 3.0 sigma | 13 to 26 | 599.47 to 600.88 mV |
+
+The trim error is half an LSB at res bcs (1.27 mV), 3 sigma of the comparator's offset and noise (1.17 mV at fast), four closed switches at the leg current (0.16 mV) and settling (0.1 mV), 2.70 mV in all against 3 mV. The comparator noise (24, 21 and 30 uV at tt, slow and fast) is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
 ## Characteristics
 
-Figures are from the schematic, with transistor netlists, estimated wire loads and the trim logic running as RTL in ngspice, from the run `signoff run signoff/sorva.toml` at the three corners below. The mismatch rows give the worst sample. No figure comes from a drawn or extracted core yet, and the rows marked for the extracted layout in the specification will be rerun on it.
+The figures are from one run of `.ci/run` on a clean clone (`signoff run signoff/sorva.toml`, SIGNOFF OPEN). The core (`sorva_bgr`: core, amplifier and ladder) is simulated from its extracted layout with capacitance, the start-up block and comparator from their transistor netlists, and the trim logic as RTL in ngspice. Mismatch rows give the range over the samples. The source column says where each figure comes from: extracted (the drawn core in the circuit) or schematic (the comparator bench, which contains no part of the drawn core).
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| VREF after trim at 27 C | 597 to 603 mV | 599.73 mV | 599.39 mV | 600.33 mV |
-| VREF after trim, 10 mismatch samples | 597 to 603 mV | 599.37 to 601.04 mV | 598.97 to 601.01 mV | 599.56 to 601.38 mV |
-| Box TC, 0 to 85 C | 100 ppm/C (60 at tt) | 19.1 ppm/C | 42.6 ppm/C | 19.5 ppm/C |
-| Supply current, comparator idle | 9 uA at tt (5 uA stretch) | 4.90 uA | | |
-| PSRR at 1 kHz | 40 dB min | 61.9 dB | 61.4 dB | 53.2 dB |
-| Loop phase margin | 55 deg min | 82.9 deg | 82.4 deg | 83.5 deg |
-| Start-up to 1 %, ramp and power-down | 100 us | 27.9 us | 39.5 us | 19.7 us |
-| Start-up, 5 mismatch samples | 100 us | | 40.0 us | 19.9 us |
-| Settling to 0.1 mV before the first trim decision | 150 us | 45.3 us | 53.4 us | 33.8 us |
-| Start-up to 1 % with PD held high through the ramp, from the fall of PD | 100 us | 22.0 us | 32.6 us | 14.6 us |
-| Settling to 0.1 mV from the fall of PD, PD held high through the ramp | 150 us | 40.1 us | 42.4 us | 28.4 us |
-| VREF overshoot after the ramp and after power-down | 10 % | 42.3 % | 38.0 % | 35.0 % |
-| VREF overshoot with PD held high through the ramp | 10 % | 42.0 % | 38.0 % | 35.0 % |
-| Comparator offset sigma, 20 samples | 0.5 mV | 0.32 mV | 0.29 mV | 0.39 mV |
-| Ladder switch resistance | 40 Ohm | 31.1 Ohm | 33.5 Ohm | 32.2 Ohm |
-| Step from code 15 to 16 | 0.8 to 1.2 LSB | 1.04 LSB | 1.05 LSB | 0.92 LSB |
-| Untrimmed VREF sigma, 30 samples | reported | 10.1 mV | | |
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| VREF after trim at 27 C | 597 to 603 mV | 599.90 mV (code 14) | 599.95 mV (code 13) | 600.98 mV (code 15) | extracted |
+| VREF after trim, 10 mismatch samples | 597 to 603 mV | 599.15 to 601.08 mV | 599.02 to 600.91 mV | 598.78 to 601.54 mV | extracted |
+| Box TC, 0 to 85 C | 100 ppm/C (60 at tt) | 1.8 ppm/C | 16.7 ppm/C | 38.5 ppm/C | extracted |
+| Supply current, comparator idle | 9 uA at tt (5 uA stretch) | 4.70 uA | | | extracted |
+| PSRR at 1 kHz | 40 dB | 59.0 dB | 69.0 dB | 54.5 dB | extracted |
+| Loop phase margin | 55 deg | 72.3 deg | 72.6 deg | 72.3 deg | extracted |
+| Start-up to 1 %, ramp and power-down | 100 us | 30.2 us | 40.0 us | 20.8 us | extracted |
+| Start-up, 5 mismatch samples | 100 us | | 40.0 to 40.4 us | 19.5 to 20.9 us | extracted |
+| Settling to 0.1 mV before the first trim decision | 150 us | 47.7 us | 74.1 us | 37.7 us | extracted |
+| Start-up to 1 % from the fall of PD, PD held high through the ramp | 100 us | 20.8 us | 31.8 us | 12.8 us | extracted |
+| Settling to 0.1 mV from the fall of PD, PD held high through the ramp | 150 us | 43.3 us | 67.6 us | 25.3 us | extracted |
+| VREF overshoot after the ramp and after power-down | 10 % (own row, missed) | 45.8 % | 39.8 % | 53.0 % | extracted |
+| VREF overshoot with PD held high through the ramp | 10 % (own row, missed) | 45.2 % | 39.2 % | 52.5 % | extracted |
+| Untrimmed VREF sigma, 30 samples | 7 mV (own row) | 5.74 mV | | | extracted |
+| Comparator offset sigma, 20 samples | 0.5 mV | 0.32 mV | 0.29 mV | 0.39 mV | schematic |
+| Comparator input-referred noise, estimate | 88 uV | 23.7 uV | 21.1 uV | 29.9 uV | schematic |
+| Ladder switch resistance | 40 Ohm | 22.9 Ohm | 19.5 Ohm | 31.0 Ohm | extracted |
+| Step from code 15 to 16 | 0.8 to 1.2 LSB | 1.04 LSB | 1.05 LSB | 0.92 LSB | extracted |
 
-The supply current includes 8.6 nA of logic cell leakage, an estimate from the kit's Liberty, because the logic runs as RTL. Start-up was also run at the crossings of the corners, 5 mismatch samples at 1.14 V and at 1.32 V each. With slow transistors at 85 C it settles in 37.2 to 39.0 us, and with fast transistors at 0 C in 18.7 to 19.6 us. With PD held high through the ramp, the same crossings settle in 30.7 to 32.0 us and 14.4 to 14.7 us after PD falls. The overshoot rows are missed at every corner and crossing (29 to 61 %), for the reason given under Operation.
+At the passives-against-transistors corners the trim gives 600.76 mV (code 11, cross_slow) and 600.35 mV (code 19, cross_fast), the box TC 16.6 and 15.0 ppm/C, PSRR 63.4 and 52.5 dB, and the phase margin 70.7 and 74.3 degrees. With fast transistors at 85 C and 1.14 V the PSRR is 44.7 dB. Start-up was also run at the crossings of the corners, 5 mismatch samples at 1.14 V and at 1.32 V each. With slow transistors at 85 C it settles in 36.8 to 38.4 us, and with fast transistors at 0 C in 18.2 to 19.0 us. With PD held high through the ramp, the same crossings settle in 28.8 to 30.5 us and 13.8 to 14.0 us after PD falls. The supply current includes 8.6 nA of logic cell leakage, an estimate from the kit's Liberty, because the logic runs as RTL.
+
+On the schematic of the core the box TC is 1.3, 17.8 and 37.4 ppm/C, the PSRR 59.0, 69.1 and 54.3 dB and the phase margin 77.2, 77.3 and 76.9 degrees at tt, slow and fast (`signoff sim signoff/sorva.toml BENCH --schematic --samples 0`). The extracted wiring costs about 5 degrees of phase margin.
+
+The run took 88 CPU-min (5278 s of user time) and 11.9 min on 8 cores, of which the 55 trim runs take most. One trim run at tt takes 78 s on one core.
 
 ## Plots
 
-Both plots are drawn by `make plots` from `signoff sim` runs of the schematic at the plain corners.
+The plots are drawn by `make plots` from `signoff sim` runs at the plain corners, with the core extracted from its layout.
 
 ![VREF against temperature after a 27 C trim at tt, slow and fast](vref_temperature.png)
 
@@ -68,12 +89,25 @@ Both plots are drawn by `make plots` from `signoff sim` runs of the schematic at
 
 ## Corners
 
-| Corner | Transistors | VDD | Temperature | Resistors, capacitors, HBT |
-|---|---|---|---|---|
-| tt | tt | 1.2 V | 27 C | typical |
-| slow | ss | 1.14 V | 0 C | wcs |
-| fast | ff | 1.32 V | 85 C | bcs |
+| Corner | Transistors | VDD | Temperature | Resistors, capacitors | HBT |
+|---|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical | typical |
+| slow | ss | 1.14 V | 0 C | wcs | wcs |
+| fast | ff | 1.32 V | 85 C | bcs | bcs |
+| cross_slow | ss | 1.32 V | 27 C | bcs | wcs |
+| cross_fast | ff | 1.14 V | 27 C | wcs | bcs |
 
-## Area
+The last two are corners of the project's own, where the passives move against the transistors. Every row without a corner list runs there too.
 
-The core is not drawn yet, so no area is given. It stands on the pending list.
+## Layout
+
+The core, amplifier and ladder are drawn as one cell, `sorva_bgr`, by `layout/sorva_bgr.py` from the kit's cells. The 72 npn13G2 sit in a 3 by 3 common-centroid array, eight to a site, with Q1 at the centre and a ring of dummies. R1, R2A, R2B and R3 are interdigitated from one 2 um by 35 um rhigh unit with dummies at both ends, and their rppd parts sit beside the ladder's units. The three mirror legs are interdigitated, with their degeneration strings in a row of their own, and the amplifier's input pair is common-centroid. The layout has no DRC error and matches its schematic (`signoff run signoff/sorva_bgr.toml`, SIGNOFF PASS). Every N+ area lies within 13.3 um of a substrate tie (LU.b allows 20 um), and no space beside a wide line breaks the wide-line rules, both measured by `layout/rules.py`.
+
+| Figure | Value |
+|---|---|
+| Size | 372.4 um by 285.3 um |
+| Area | 1.0624e5 um2 (0.106 mm2), sorva_bgr.area_um2 of the run |
+
+![The drawn core](layout.png)
+
+The start-up block, the comparator and the trim logic are not drawn yet, so the area of the whole macro is not given.
