@@ -152,3 +152,11 @@ def test_netlist_of_another_cell_fails(tmp_path, text):
     result = subprocess.run([sys.executable, str(ROOT / "layout/rules.py"), str(gds), "--netlist", str(netlist)],
                             capture_output=True, text=True)
     assert result.returncode != 0 and " = " not in result.stdout
+
+
+@pytest.mark.parametrize("space, violations", [(0.245, 0), (0.235, 1)])
+def test_wide_spacing_with_the_narrow_line_below(tmp_path, space, violations):
+    shapes = [(METAL2, (0, 0, 5, 0.3)), (METAL2, (0, 0.3 + space, 5, 0.3 + space + 0.4))]
+    code, figures = run(write(tmp_path / "v.gds", shapes + tie(-30, -30)))
+    assert code == 0
+    assert (figures["wide_space_violations"] > 0) == bool(violations)
