@@ -170,7 +170,7 @@ Second round and the first circuit's faults
      - Not repaired. The leg's reference is now an eighth of a leg (see 16), but the overshoot
        comes from the amplifier: its second stage is parked at VDD while the bias is absent, and
        when it leaves the park x falls 0.3 V and drags pg with it through the Miller capacitor.
-       Seven attempts are in the design failures. The rows stay on the pending list.
+       Eight attempts are in the design failures. The rows stay on the pending list.
      - startup_peak and startup_from_power_down_peak at every corner, and their slow 85 C and fast
        0 C crossings on 5 samples at 1.14 and 1.32 V
      - Still missed. After the ramp and a PD pulse 45.8, 39.8 and 53.0 % (57.1 % at cross_slow),

@@ -108,10 +108,12 @@ Attempts, each in a deck of its own at tt before the corners:
 
 Attempt 2 with the pull-down shortened to 0.15 um by 5 um (2.4 to 5.1 uA) was taken first. It ended the repeated pulls, and after a power-down pulse VREF peaked at most 0.4 % above its final value. The first CI run on the extracted core then showed that the weaker pull-down leaves a dc state with the leg on and the core near a quarter of its current: the tc bench's temperature sweep fell into it (14590 ppm/C at tt, no operating point at fast), and 2 of the 30 untrimmed samples read a dead core at 0.125 V. The second stage at full drive outweighs 2.4 uA, so the dead band is no longer left by force. The pull-down is back at 1 um by 0.5 um with the eighth-scale reference (attempt 1), which passes every settling row at the corners, the crossings and their samples, and the peak rows stay missed at 40 to 64 %.
 
-Three further attempts changed the amplifier, each in the sign-off benches on the schematic (`signoff sim signoff/sorva.toml startup --schematic` and `startup_pd`), at tt before the corners.
+Four further attempts changed the amplifier, each in the sign-off benches on the schematic (`signoff sim signoff/sorva.toml startup --schematic` and `startup_pd`), at tt before the corners.
 
 5. Two series nmos (0.5 um by 1 um, gates on park and on PD's inverse) join the bias low-pass to pg while the bias is absent, so the bias follows the leg's pull. The peaks fell to 20 % after the ramp and 17 % with PD held high at tt, and to 1.3 % and 3.2 % at fast, but stayed at 29 to 32 % at slow and cross_slow. The park still released x from VDD in the middle of the pull, 0.27 V, and pg followed it to 0.04 V.
 6. The same with the park of x removed. Every peak fell below 1 % at tt, slow, fast, cross_slow and the slow 85 C and fast 0 C crossings, but after the power-down pulse at cross_fast the leg and the amplifier fell into the old relaxation (x free in power-down follows pg down, the second stage pulls pg back on release) until the solver stopped. Settling at slow grew to 81 us after the ramp.
 7. Attempt 6 with the pull-down at 0.15 um by 10 um: no run stopped, but settling at tt took 101 us against the 100 us row. At 0.15 um by 2.5 um the ramp at fast, 0 C, 1.32 V stopped in the solver at 24 us.
+
+8. With the strong pull-down, the park's release slowed by a long pull-up on parkb (0.15 um by 20 to 80 um) and 0.2 to 1 pF on parkb, so that the loop would take x over gradually. The peaks stayed at 44 to 47 % at tt and 39 to 40 % at slow, and settling at slow grew to 103 us at the slowest release. With the strong pull-down the core is already driven past its final current by the leg itself before ready rises.
 
 The peak rows stay on the pending list with the figures of the design as it stands. Parking x away from VDD without the relaxation needs a change to the amplifier's second stage that was not found in these attempts.
