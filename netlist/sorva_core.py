@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from sorva_ladder import RHIGH_UNIT, UNIT as RPPD_UNIT
+from sorva_ladder import RHIGH_UNIT, UNIT as RPPD_UNIT, string
 
 HERE = Path(__file__).resolve().parent
 MIRROR = json.loads((HERE.parent / "sizing" / "result.json").read_text())["core_mirror"]
@@ -21,14 +21,6 @@ PER_SITE = 8
 
 def size(entry):
     return f"w={entry['w']:g}u l={entry['l']:g}u" + (f" ng={entry['ng']}" if "ng" in entry else "")
-
-
-def string(name, top, bottom, parts):
-    """Series instances from top to bottom; parts are (count, device) in order."""
-    devices = [device for count, device in parts for _ in range(count)]
-    nodes = [top] + [f"{name.lower()}_{index}" for index in range(1, len(devices))] + [bottom]
-    return [f"X{name}_{index + 1:02d} {nodes[index]} {nodes[index + 1]} vss {device}"
-            for index, device in enumerate(devices)]
 
 
 def core():
