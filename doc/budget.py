@@ -8,16 +8,18 @@ total: turning a group's mismatch off shifts the kit's later random draws.
 
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist"
+sys.path[:0] = [str(ROOT), str(NETLIST)]
+
+from sizing.kit import SimulationError, Simulator, pdk_root  # noqa: E402
+from sorva_ladder import RHIGH_UNIT, UNIT  # noqa: E402
+
 BUILD = ROOT / "build" / "budget"
 THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
 HBT_AREA_SIGMA = 0.10
@@ -93,22 +95,17 @@ GROUPS = [
 ]
 
 
-def kit():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
-        sys.exit("PDK_ROOT does not hold ihp-sg13g2")
-    return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+def models():
+    return pdk_root() / "libs.tech" / "ngspice" / "models"
 
 
-def run(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit() / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.spice").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^error|timestep too small", log):
+def run(simulator, name, deck):
+    try:
+        folder, _ = simulator.run(name, deck)
+    except SimulationError as error:
+        sys.exit(str(error))
+    log = (folder / "ngspice.log").read_text()
+    if re.search(r"(?im)^error|timestep too small", log):
         sys.exit(f"ngspice failed in {folder}")
     return log
 
@@ -120,14 +117,15 @@ def figure(log, name):
     return float(found[0])
 
 
-def unit_sigma(model, size):
+def unit_sigma(simulator, unit):
     """Relative sigma of one resistor unit, from a deck of many instances under the kit's mismatch library."""
+    model = unit.split()[0]
     lines, prints = [], []
     for index in range(SAMPLES):
-        lines += [f"V{index} a{index} 0 1", f"XR{index} a{index} 0 0 {model} {size}"]
+        lines += [f"V{index} a{index} 0 1", f"XR{index} a{index} 0 0 {unit}"]
         prints += [f"let g{index} = -i(V{index})", f"echo \"g{index} = $&g{index}\""]
-    log = run(BUILD / f"unit_{model}", UNIT_DECK.format(models=kit() / "models", count=SAMPLES,
-                                                        lines="\n".join(lines), prints="\n".join(prints)))
+    log = run(simulator, f"unit_{model}", UNIT_DECK.format(models=models(), count=SAMPLES,
+                                                           lines="\n".join(lines), prints="\n".join(prints)))
     resistances = [1 / figure(log, f"g{index}") for index in range(SAMPLES)]
     mean = sum(resistances) / SAMPLES
     return math.sqrt(sum((r - mean) ** 2 for r in resistances) / (SAMPLES - 1)) / mean
@@ -169,13 +167,14 @@ def moved(text, name, kind, sigma):
     return "\n".join(lines), sigma
 
 
-def simulate(name, edits):
-    folder = BUILD / re.sub(r"\W+", "_", name)
+def simulate(simulator, name, edits):
+    folder_name = re.sub(r"\W+", "_", name)
+    folder = BUILD / folder_name
     folder.mkdir(parents=True, exist_ok=True)
     for file in FILES:
         text = (NETLIST / file).read_text()
         (folder / file).write_text(edits.get(file, text))
-    log = run(folder, DECK.format(header=HEADER.format(models=kit() / "models")))
+    log = run(simulator, folder_name, DECK.format(header=HEADER.format(models=models())))
     if figure(log, "ready") < 0.5:
         sys.exit(f"start-up did not release in {folder}")
     return figure(log, "vref")
@@ -184,7 +183,9 @@ def simulate(name, edits):
 def main():
     amplifier = json.loads((ROOT / "sizing" / "result.json").read_text())["oracle"]
     offset = next(check["value"] for check in amplifier["checks"] if check["name"] == "offset_sigma_mv") * 1e-3
-    sigma = {"rhigh": unit_sigma("rhigh", "w=2u l=35u"), "rppd": unit_sigma("rppd", "w=1u l=7.5u"), "offset": offset}
+    # two unit decks, the nominal point and one point a group
+    simulator = Simulator(BUILD, limit=len(GROUPS) + 3)
+    sigma = {"rhigh": unit_sigma(simulator, RHIGH_UNIT), "rppd": unit_sigma(simulator, UNIT), "offset": offset}
 
     jobs = {"nominal": {}}
     counts = {}
@@ -196,9 +197,12 @@ def main():
         counts[group] = len(names)
         edited, step = moved(text, names[0], kind, sigma.get(kind))
         jobs[group] = ({file: edited}, step)
+    def point(item):
+        name, job = item
+        return simulate(simulator, name, job if name == "nominal" else job[0])
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(zip(jobs, pool.map(lambda item: simulate(item[0], item[1] if item[0] == "nominal" else item[1][0]),
-                                          jobs.items())))
+        results = dict(zip(jobs, pool.map(point, jobs.items())))
 
     nominal = results["nominal"]
     rows, total = [], 0.0
