@@ -199,7 +199,7 @@ Second round and the first circuit's faults
      - The sigma is budgeted term by term (table below), and its largest terms were cut: Q1 of 8,
        amplifier offset 0.39 mV, R1 and R3 from 2 um by 35 um rhigh units.
      - own row untrimmed_sigma_budget (at most 7 mV, 30 samples at tt)
-     - 5.74 mV over 30 samples on the extracted core, against 6.53 mV budgeted.
+     - 5.74 mV over 30 samples on the extracted core, against 6.52 mV budgeted.
    * - 15
      - vref_trimmed_mismatch is locked to tt, slow and fast, so the case that failed at cross_fast
        is never rerun, and the CI time is not restated.
@@ -225,7 +225,7 @@ Second round and the first circuit's faults
      - One-point sensitivities times each device's sigma (``make budget``); sample runs confirm the
        total only.
      - the budget below
-     - Budget 6.53 mV against 5.74 mV over 30 samples.
+     - Budget 6.52 mV against 5.74 mV over 30 samples.
 
 Untrimmed VREF sigma budget
 ---------------------------
@@ -239,30 +239,30 @@ from the kit's threshold mismatch, and the amplifier term from the sizing result
 =============================== ======= ============ ================ ===========
 Group                           Devices Device sigma One device (mV)  Term (mV)
 =============================== ======= ============ ================ ===========
-Q1                              8       2.59 mV VBE  +1.720           4.86
+Q1                              8       2.59 mV VBE  +1.719           4.86
 Q2                              64      2.59 mV VBE  -0.194           1.55
-amplifier input offset          1       0.393 mV     -2.336           2.34
-mirror pmos b                   1       0.697 mV     +2.062           2.06
-degeneration b (rhigh)          8       0.625 %      +0.513           1.45
+amplifier input offset          1       0.393 mV     -2.337           2.34
+mirror pmos b                   1       0.697 mV     +2.061           2.06
+degeneration b (rhigh)          8       0.625 %      +0.512           1.45
 mirror pmos c                   1       0.697 mV     -1.312           1.31
-degeneration c (rhigh)          8       0.625 %      -0.325           0.92
+degeneration c (rhigh)          8       0.625 %      -0.326           0.92
 mirror pmos a                   1       0.697 mV     -0.756           0.76
-R1 rhigh                        5       0.625 %      -0.322           0.72
-R3 rhigh                        24      0.625 %      +0.146           0.72
-degeneration a (rhigh)          8       0.625 %      -0.186           0.53
+R1 rhigh                        5       0.625 %      -0.323           0.72
+R3 rhigh                        24      0.625 %      +0.145           0.71
+degeneration a (rhigh)          8       0.625 %      -0.187           0.53
 R2B rhigh                       41      0.625 %      -0.074           0.47
 R2A rhigh                       41      0.625 %      +0.027           0.17
 rppd parts and ladder units     104     0.671 %      under 0.03       0.08
 =============================== ======= ============ ================ ===========
 
-The root sum of squares is 6.53 mV. The 30-sample run on the extracted core gives 5.74 mV
+The root sum of squares is 6.52 mV. The 30-sample run on the extracted core gives 5.74 mV
 (``signoff sim signoff/sorva.toml untrimmed --corner tt --samples 30``).
 
 Reach at each corner
 --------------------
 
 The reach is the distance from the nominal code to code 0 and to code 31, in mV at that corner's
-LSB (ladder bench, extracted core), over the budgeted sigma of 6.53 mV.
+LSB (ladder bench, extracted core), over the budgeted sigma of 6.52 mV.
 
 =========== ============ ======== =============== ================ ========== ===========
 Corner      Nominal code LSB (mV) To code 0 (mV)  To code 31 (mV)  Down       Up
