@@ -64,7 +64,7 @@ clean:
 # datasheet plots from plain-corner runs of the schematic
 plots: rtl layout
 	python3 doc/plots.py
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r doc/layout_picture.py
 
 # each block's shortest bench at the crossings of the corners, outside CI
 crossings: rtl

@@ -11,7 +11,7 @@ GDS = Path("build/gds/sorva_bgr.gds")
 OUT = Path("doc/layout.png")
 
 if not GDS.is_file():
-    sys.exit(f"picture.py: {GDS} is missing, run make layout first")
+    sys.exit(f"layout_picture.py: {GDS} is missing, run make layout first")
 
 view = pya.LayoutView()
 view.load_layout(str(GDS))

@@ -36,7 +36,7 @@ The first comparison falls on the falling clock edge after the second rising edg
 
 ## Trim range
 
-The untrimmed VREF at code 14 has a sigma of 5.74 mV over 30 mismatch samples at tt on the extracted core. The budget from one-point sensitivities on the schematic is 6.52 mV, led by Q1 (4.86 mV), the amplifier's offset (2.34 mV) and the mirror (2.06 mV). The nominal code and the reach at each corner are below, with the reach in units of the budgeted sigma.
+The untrimmed VREF at code 14 has a sigma of 5.74 mV over 30 mismatch samples at tt on the extracted core, in the `.ci/run` of the next section. The budget from one-point sensitivities on the schematic (`make budget`) is 6.52 mV, led by Q1 (4.86 mV), the amplifier's offset (2.34 mV) and the mirror (2.06 mV). The nominal code and the reach at each corner are below, with the reach in units of the budgeted sigma. The LSB and the codes come from the ladder and trim benches of the same run.
 
 | Corner | Nominal code | LSB | Reach to code 0 | Reach to code 31 | Codes over 10 samples | VREF after trim over 10 samples |
 |---|---|---|---|---|---|---|
