@@ -60,8 +60,12 @@ end
 """
 
 
-def deck(header, netlist):
-    search = "".join(STEP.format(bit=bit, target=TARGET) for bit in range(4, -1, -1))
+def deck(header, netlist, code=None):
+    """The search at 27 C, or with a code given, that code set without a search."""
+    if code is None:
+        search = "".join(STEP.format(bit=bit, target=TARGET) for bit in range(4, -1, -1))
+    else:
+        search = "".join(f"alterparam b{bit}=1\n" for bit in range(4, -1, -1) if code >> bit & 1)
     return DECK.format(header=header, netlist=netlist, search=search,
                        first=TEMPERATURES[0], last=TEMPERATURES[-1], step=TEMPERATURES.step)
 
@@ -80,15 +84,22 @@ def number(text):
     return value
 
 
-def parse(log):
-    trials = {int(bit): number(value) for bit, value in re.findall(r"(?m)^trial (\d) = (\S+)", log)}
+def parse_sweep(log):
+    """VREF at 27 C after the search, whether ready rose, and VREF over the temperature sweep."""
     trimmed = re.search(r"(?m)^trimmed = (\S+)", log)
     ready = re.search(r"(?m)^ready = (\S+)", log)
     sweep = [number(value) for value in re.findall(r"(?m)^\d+\s+\S+\s+(\S+)\s*$", log)]
-    if len(trials) != 5 or not trimmed or not ready or len(sweep) != len(TEMPERATURES):
-        raise ValueError(f"incomplete ngspice output: {len(trials)} trials, {len(sweep)} sweep points")
+    if not trimmed or not ready or len(sweep) != len(TEMPERATURES):
+        raise ValueError(f"incomplete ngspice output: {len(sweep)} sweep points")
+    return number(trimmed[1]), number(ready[1]) > 0.5, sweep
+
+
+def parse(log):
+    trials = {int(bit): number(value) for bit, value in re.findall(r"(?m)^trial (\d) = (\S+)", log)}
+    if len(trials) != 5:
+        raise ValueError(f"incomplete ngspice output: {len(trials)} trials")
     code = sum(1 << bit for bit, volts in trials.items() if volts <= TARGET)
-    return code, number(trimmed[1]), number(ready[1]) > 0.5, sweep
+    return (code, *parse_sweep(log))
 
 
 def main():
