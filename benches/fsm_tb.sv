@@ -243,12 +243,12 @@ module fsm_tb;
 
     task automatic reach_cases();
         open_case("vref_above_reach");
-        search(search_level(0) - CLOSE * step(0), 0, 0, "just below code 0");
+        search(search_level(0) - CLOSE * step(0), 0, 0, "0.01 LSB below code 0");
         search(search_level(0) - FAR, 0, 0, "50 mV below code 0");
         close_case();
 
         open_case("vref_below_reach");
-        search(search_level(32) + CLOSE * step(31), 31, 0, "just above code 31");
+        search(search_level(32) + CLOSE * step(31), 31, 0, "one step and 0.01 LSB above code 31");
         search(search_level(31) + FAR, 31, 0, "50 mV above code 31");
         close_case();
     endtask
