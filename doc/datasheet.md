@@ -34,6 +34,36 @@ The code on TRIM[4:0] moves VREF in steps of 1.9 mV at tt (1.6 mV at res wcs, 2.
 
 The first comparison falls on the falling clock edge after the second rising edge, at least 60 us after TRIM_MODE rises. The wait in step 2 puts it 160 us or more after power-up or the fall of PD, where VREF has settled to 0.1 mV with margin (rows startup_settled_for_trim and startup_from_power_down_settled_for_trim below). A search started on an unsettled VREF stores a wrong code. While TRIM_MODE is low, PD is high or the start-up leg has not released, the logic is held in reset and the comparator draws no current.
 
+## Trim logic testbench
+
+The trim logic is simulated as RTL in Icarus around the chip-level model, in `signoff sim signoff/sorva.toml fsm --corner tt` (failures = 0). The model runs at 27 C on a parameter set written for the test, not fitted to the transistors, and each VTGT is placed against the model's own VREF at the search codes, with the half unit shorted. TRIM_CLK runs at 25 kHz. The release is the moment when TRIM_MODE is high, PD is low and ready is high together. One nanosecond after every change of a pin the testbench checks that shift and the comparator enable are high from the second to the eighth rising edge after the release and low otherwise, and that the comparator clock is the inverted trim clock within that span and rises only on a falling trim clock. It also checks that TRIM_DONE rises on the eighth edge, that TRIM_Q holds while TRIM_DONE is high, and that the ladder takes the TRIM pins until the second edge and the SAR code from then until the release ends. After each search the code stored at TRIM_DONE must be the expected one, and the trimmed VREF must lie within half a step of VTGT plus the comparator offset. The model's offset is the input difference at which the decision changes, so a positive offset moves the trimmed VREF up.
+
+| Case | Searches | Codes found | Result |
+|---|---|---|---|
+| Every code 0 to 31 | VTGT 0.01 LSB inside each end of the code's window and 0.01 LSB outside it, 124 searches | the code inside, its neighbour outside | 32 cases pass |
+| VREF above the reach | VTGT 0.01 LSB and 50 mV below the code 0 level | 0, 0 | pass |
+| VREF below the reach | VTGT one step and 0.01 LSB, and 50 mV, above the code 31 level | 31, 31 | pass |
+| Offset +1.5 mV | VTGT at the centre of code 14, then 0.01 LSB below and above the moved threshold between codes 13 and 14 | 15, 13, 14 | pass |
+| Offset -1.5 mV | as above | 13, 13, 14 | pass |
+| TRIM_MODE dropped | low for two periods from 10 us after edge 5, and for 5 us from 30 us after edge 6 | 21, 10 | pass |
+| PD raised | high for three periods from 30 us after edge 5, and for two periods from 10 us after edge 9, past TRIM_DONE | 11, 25 | pass |
+| TRIM_CLK stopped high | five more periods at edge 2, and at edge 5 | 6, 27 | pass |
+| TRIM_CLK stopped low | five more periods after edge 1, and after edge 4 | 6, 27 | pass |
+| ready falls | low for two periods from 10 us after edge 5, and for 5 us from 30 us after edge 7 | 18, 3 | pass |
+
+Every interrupted search restarts and ends on the eighth rising edge after the new release with the right code.
+
+The reset test (`signoff sim signoff/sorva.toml fsm_reset --corner tt`, unknowns = 0) powers the logic up with TRIM_MODE high, TRIM_CLK running and PD and ready unknown from time zero. Ready is first known low, because it is the NOR of the start-up detector and PD and stays low until the leg releases. Each order below runs in its own instance. Every output bit is sampled at each change and every microsecond from the moment both inputs are known until 600 us, and the test counts the bits ever found unknown. Every order then finishes a search.
+
+| Order | PD | ready | Unknown output bits |
+|---|---|---|---|
+| PD low, then ready low | low at 10 us | low at 30 us, high at 130 us | 0 |
+| ready low, then PD low | low at 30 us | low at 10 us, high at 130 us | 0 |
+| PD and ready low together | low at 10 us | low at 10 us, high at 130 us | 0 |
+| PD high, then ready low | high at 10 us, low at 90 us | low at 30 us, high at 130 us | 0 |
+| ready low, then PD high | high at 30 us, low at 90 us | low at 10 us, high at 130 us | 0 |
+| ready released before PD is known | low at 90 us | low at 10 us, high at 50 us | 0 |
+
 ## Trim range
 
 The untrimmed VREF at code 14 has a sigma of 5.74 mV over 30 mismatch samples at tt on the extracted core, in the `.ci/run` of the next section. The budget from one-point sensitivities on the schematic (`make budget`) is 6.52 mV, led by Q1 (4.86 mV), the amplifier's offset (2.34 mV) and the mirror (2.06 mV). The nominal code and the reach at each corner are below, with the reach in units of the budgeted sigma. The LSB and the codes come from the ladder and trim benches of the same run.
