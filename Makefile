@@ -4,7 +4,7 @@ LAYOUT_CONFIG := signoff/sorva_bgr.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout gds trim test unit signoff sizing ladder core budget leakage plots crossings clean
+.PHONY: all rtl layout gds trim test unit signoff sizing ladder core budget leakage plots crossings flow clean
 
 all: layout trim
 
@@ -69,3 +69,7 @@ plots: rtl layout
 # each block's shortest bench at the crossings of the corners, outside CI
 crossings: rtl
 	python3 doc/crossings.py
+
+# stock OpenROAD flow on the trim logic, outside signoff
+flow:
+	python3 flow/run.py build/flow
