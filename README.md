@@ -72,6 +72,7 @@ The project needs ngspice (45), Icarus Verilog (13), Yosys, KLayout (with its Py
 | `make budget` | rewrites `doc/budget.md`, the untrimmed VREF sigma term by term from one-point sensitivities |
 | `make plots` | redraws the datasheet plots and the picture of the drawn core in `doc/` |
 | `make crossings` | runs each block's shortest bench at the crossings of the corners, two at a time, and rewrites `doc/crossings.md` |
+| `make flow` | places and routes the trim logic with the stock OpenROAD flow into `build/flow` and prints its slack at the slow and fast corners, its violations and its area |
 
 ## Files
 

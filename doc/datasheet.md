@@ -111,3 +111,23 @@ The core, amplifier and ladder are drawn as one cell, `sorva_bgr`, by `layout/so
 ![The drawn core](layout.png)
 
 The start-up block, the comparator and the trim logic are not drawn yet, so the area of the whole macro is not given.
+
+## Trim logic
+
+The trim logic (`rtl/sorva_trim.sv`) is placed and routed as a block of its own by the kit's stock OpenROAD flow, with the configuration and constraints in `flow/`. TRIM_CLK runs at 25 kHz. The comparator clock is a clock generated through the gate that forms it, and the ladder code, the shift and the comparator enable must settle within 1 us of the rising edge of TRIM_CLK, leaving 19 us for the ladder and the preamplifier before the comparator decides. Data checks at that gate require the enables to change only while TRIM_CLK is high, so the comparator clock cannot glitch. The comparator's decision is taken as settled 10 us after its clock rises, and TRIM_Q and TRIM_DONE must be valid 10 us before the next rising edge of TRIM_CLK. TRIM_MODE, PD and the start-up block's ready are asynchronous and are bounded to 1 us, and the static TRIM pins are not timed.
+
+The routed block was timed at each Liberty corner of the standard cells on its own, with a 5 % derate early and late, on parasitics extracted with the flow's rules, in `signoff sim signoff/sorva.toml flow --corner tt`. The setup slack is set by the two 1 us bounds. The hold slack includes the data checks at the comparator clock gate.
+
+| Corner | Liberty | Setup slack | Hold slack |
+|---|---|---|---|
+| slow | sg13g2_stdcell_slow_1p08V_125C | 998.98 ns | 0.293 ns |
+| fast | sg13g2_stdcell_fast_1p32V_m40C | 999.56 ns | 0.124 ns |
+
+| Figure | Value |
+|---|---|
+| Cells | 74, of which 13 are flip-flops |
+| Cell area | 1157.6 um2 |
+| Die | 97.0 um by 97.0 um |
+| Routing and antenna violations | 0 |
+
+The die is set by the platform's power ring and straps, which need a core about 54 um wide. The run took 71 s of CPU time and 64 s of wall time, with OpenROAD on one thread.
