@@ -23,17 +23,13 @@ FORCED_VA = 0.2
 TEST_CURRENT = 1e-6
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# four cores in power-down measure the output resistor and R2, one running core the diodes and R1
-BLOCKS = """Sorva model parameters from the drawn core
+# the running core at the design centre, code 01110
+CORE = """Sorva model diodes from the drawn core
 .include {header}
 .include {netlist}
 Vsupply vdd 0 {{vdd}}
-Rpd 0 pd 1k
-Vpdhigh pdh 0 {{vdd}}
-Rpdhigh pdh pdon 1k
 Vhigh high 0 {{vdd}}
-
-* running core at the design centre, code 01110
+Rpd 0 pd 1k
 Rb0 0 c0 1k
 Rb1 high c1 1k
 Rb2 high c2 1k
@@ -44,60 +40,78 @@ Xbgr vdd 0 pg pg va vref pd c0 c1 c2 c3 c4 sh sorva_bgr
 Xstartup vdd 0 pg va pd ready sorva_startup
 Cload vref 0 2p
 
-* output resistor in power-down: code 0, code 31, code 0 with the half unit shorted, the centre code
-Xcode0 vdd 0 g0 g0 va0 r0 pdon 0 0 0 0 0 0 sorva_bgr
-Xcode31 vdd 0 g31 g31 va31 r31 pdon vdd vdd vdd vdd vdd 0 sorva_bgr
-Xshort vdd 0 gs gs vas rs pdon 0 0 0 0 0 vdd sorva_bgr
-Xcentre vdd 0 gc gc vac rc pdon 0 vdd vdd vdd 0 0 sorva_bgr
-I0 0 r0 {current}
-I31 0 r31 {current}
-Is 0 rs {current}
-Ic 0 rc {current}
-
-* r2a, q1 far below conduction
-Vforce va0 0 {forced}
-
 .control
 * a fallback transient operating point must outlast start-up and the bias low-pass
 optran 1 1 1 1u 400u 0
 dc temp {first} {last} {step}
 let up = v(ready) gt v(vdd) / 2
-let r2 = {forced} / (-i(vforce))
-let rout_0 = v(r0) / {current}
-let rout_31 = v(r31) / {current}
-let rout_short = v(rs) / {current}
-let rout_centre = v(rc) / {current}
 echo ready = $&up
 echo va = $&v(va)
 echo vb = $&v({vb})
 echo ne = $&v({ne})
 echo vref = $&v(vref)
-echo rout_0 = $&rout_0
-echo rout_31 = $&rout_31
-echo rout_short = $&rout_short
-echo rout_centre = $&rout_centre
-echo r2 = $&r2
 .endc
 .end
 """
 
-MEASURED = ("ready", "va", "vb", "ne", "vref", "rout_0", "rout_31", "rout_short", "rout_centre", "r2")
+# four cores in power-down: code 0, code 31, code 0 with the half unit shorted, the centre code,
+# each with a test current into vref, and r2a with q1 far below conduction
+RESISTORS = """Sorva model resistors from the drawn core
+.include {header}
+.include {netlist}
+Vsupply vdd 0 {{vdd}}
+Vpd pdh 0 {{vdd}}
+Rpd pdh pd 1k
+Xcode0 vdd 0 g0 g0 va0 r0 pd 0 0 0 0 0 0 sorva_bgr
+Xcode31 vdd 0 g31 g31 va31 r31 pd vdd vdd vdd vdd vdd 0 sorva_bgr
+Xshort vdd 0 gs gs vas rs pd 0 0 0 0 0 vdd sorva_bgr
+Xcentre vdd 0 gc gc vac rc pd 0 vdd vdd vdd 0 0 sorva_bgr
+I0 0 r0 {current}
+I31 0 r31 {current}
+Is 0 rs {current}
+Ic 0 rc {current}
+Vforce va0 0 {forced}
 
-PARAMETERS = ("vbe_27", "vg0", "eta", "ratio", "r1", "r1_tc1", "r1_tc2", "r2", "r2_tc1", "r2_tc2",
-              "r3", "r3_tc1", "r3_tc2", "unit", "unit_tc1", "unit_tc2", "half", "half_tc1", "half_tc2", "offset")
+.control
+dc temp {first} {last} {step}
+let r2 = {forced} / (-i(vforce))
+let rout_0 = v(r0) / {current}
+let rout_31 = v(r31) / {current}
+let rout_short = v(rs) / {current}
+let rout_centre = v(rc) / {current}
+echo r2 = $&r2
+echo rout_0 = $&rout_0
+echo rout_31 = $&rout_31
+echo rout_short = $&rout_short
+echo rout_centre = $&rout_centre
+.endc
+.end
+"""
+
+CORE_MEASURED = ("ready", "va", "vb", "ne", "vref")
+RESISTORS_MEASURED = ("r2", "rout_0", "rout_31", "rout_short", "rout_centre")
+
+PARAMETERS = ("vbe_27", "vg0", "eta", "ratio", "ideality", "ideality_tc", "r1", "r1_tc1", "r1_tc2", "r2", "r2_tc1", "r2_tc2",
+              "r3", "r3_tc1", "r3_tc2", "unit", "unit_tc1", "unit_tc2", "half", "half_tc1", "half_tc2", "amplifier_offset", "offset")
 
 
 def thermal_voltage(celsius):
     return K_OVER_Q * (np.asarray(celsius) + ZERO_CELSIUS)
 
 
-def blocks_deck(header, netlist):
+def sweep_points():
+    return {"first": FIT_TEMPERATURES[0], "last": FIT_TEMPERATURES[-1], "step": FIT_TEMPERATURES[1] - FIT_TEMPERATURES[0]}
+
+
+def core_deck(header, netlist):
     # the core's inner nets are flat names in the extraction and hierarchical in the schematic
     extracted = "xcore_ne" in Path(netlist).read_text()
-    return BLOCKS.format(header=header, netlist=netlist, current=TEST_CURRENT, forced=FORCED_VA,
-                         vb="xbgr.vb", ne="xbgr.xcore_ne" if extracted else "xbgr.xcore.ne",
-                         first=FIT_TEMPERATURES[0], last=FIT_TEMPERATURES[-1],
-                         step=FIT_TEMPERATURES[1] - FIT_TEMPERATURES[0])
+    return CORE.format(header=header, netlist=netlist, vb="xbgr.vb",
+                       ne="xbgr.xcore_ne" if extracted else "xbgr.xcore.ne", **sweep_points())
+
+
+def resistors_deck(header, netlist):
+    return RESISTORS.format(header=header, netlist=netlist, current=TEST_CURRENT, forced=FORCED_VA, **sweep_points())
 
 
 def comparator_deck(header, netlist):
@@ -114,9 +128,9 @@ def comparator_deck(header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n.include {stdcells}\n{body}"
 
 
-def parse_blocks(log):
+def parse_blocks(log, names):
     values = {}
-    for name in MEASURED:
+    for name in names:
         found = re.findall(rf"(?m)^{name} = (.+)$", log)
         if len(found) != 1:
             raise ValueError(f"block simulation printed {name} {len(found)} times")
@@ -141,7 +155,20 @@ def quadratic(values):
     return a, b / a, c / a
 
 
-def fit(measured, offset):
+def emitter_ratio(netlist):
+    """Diode-connected npn13G2 on q2's node over those on q1's, counted in the netlist."""
+    counts = {"va": 0, "ne": 0}
+    pattern = r"(?im)^x\S*\s+(\S+)\s+(\S+)\s+vss\s+vss\s+npn13g2\b"
+    for collector, base in re.findall(pattern, netlist):
+        node = collector.lower().removeprefix("xcore_")
+        if collector == base and node in counts:
+            counts[node] += 1
+    if not all(counts.values()):
+        raise ValueError(f"diode-connected npn13G2 not found in the netlist: {counts}")
+    return counts["ne"] / counts["va"]
+
+
+def fit(measured, offset, ratio):
     """Model parameters from the block simulations."""
     celsius = np.array(FIT_TEMPERATURES)
     kelvin = celsius + ZERO_CELSIUS
@@ -151,13 +178,17 @@ def fit(measured, offset):
     matrix = np.column_stack([1 - kelvin / T0, kelvin / T0, -vt * np.log(kelvin / T0)])
     vg0, vbe_27, eta = np.linalg.solve(matrix, measured["va"])
 
-    ratio = math.exp(float(np.mean((measured["va"] - measured["ne"]) / vt)))
+    # dVBE = n VT ln(ratio), n linear in temperature
+    ideality = (measured["va"] - measured["ne"]) / (vt * math.log(ratio))
+    slope, at_27 = np.polyfit(celsius - 27.0, ideality, 1)
 
     # r1 by ohm's law, its current the output leg's less r2b's, the legs being equal
     current = measured["vref"] / measured["rout_centre"]
     r1 = (measured["vb"] - measured["ne"]) / (current - measured["vb"] / measured["r2"])
 
-    parameters = {"vbe_27": vbe_27, "vg0": vg0, "eta": eta, "ratio": ratio, "offset": offset}
+    parameters = {"vbe_27": vbe_27, "vg0": vg0, "eta": eta, "ratio": ratio,
+                  "ideality": at_27, "ideality_tc": slope / at_27,
+                  "amplifier_offset": float(np.mean(measured["vb"] - measured["va"])), "offset": offset}
     strings = {"r1": r1, "r2": measured["r2"], "r3": measured["rout_short"],
                "unit": (measured["rout_31"] - measured["rout_0"]) / 31,
                "half": measured["rout_0"] - measured["rout_short"]}
@@ -218,12 +249,13 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    measured = parse_blocks(simulate(blocks_deck(header, netlist), "blocks", folder))
+    measured = parse_blocks(simulate(core_deck(header, netlist), "core", folder), CORE_MEASURED)
+    measured.update(parse_blocks(simulate(resistors_deck(header, netlist), "resistors", folder), RESISTORS_MEASURED))
     if not (np.all(measured["ready"] > 0.5) and np.all(abs(measured["vref"] - 0.6) < 0.05)):
         print(f"dead circuit: vref {measured['vref']}, ready {measured['ready']}")
         return
     offset = parse_offset(simulate(comparator_deck(header, netlist), "comparator", folder))
-    parameters = fit(measured, offset)
+    parameters = fit(measured, offset, emitter_ratio(Path(netlist).read_text()))
     for name in PARAMETERS:
         print(f"# {name} {parameters[name]:.6g}")
 
@@ -239,6 +271,7 @@ def main():
     print(f"transistor_vref_27 = {trimmed}")
     print(f"transistor_tc_ppm = {tc.box_tc(transistor, trimmed)}")
     print(f"ratio = {parameters['ratio']}")
+    print(f"ideality = {parameters['ideality']}")
     print(f"comp_offset_mv = {offset * 1e3}")
     print(f"vref_err_mv = {largest_difference(model, transistor) * 1e3}")
 

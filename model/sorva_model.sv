@@ -19,8 +19,8 @@ module sorva_model (
     // diode, at the core's own bias
     real vbe_27, vg0, eta;
 
-    // emitter area ratio seen by dVBE
-    real ratio;
+    // emitter ratio of q2 to q1, and the ideality of dVBE with its temperature coefficient
+    real ratio, ideality, ideality_tc;
 
     // resistors at 27 C, with their first and second order temperature coefficients
     real r1, r1_tc1, r1_tc2;
@@ -28,6 +28,9 @@ module sorva_model (
     real r3, r3_tc1, r3_tc2;
     real unit, unit_tc1, unit_tc2;
     real half, half_tc1, half_tc2;
+
+    // error amplifier, vb less va
+    real amplifier_offset;
 
     // comparator, referred to its input
     real offset;
@@ -44,6 +47,8 @@ module sorva_model (
         need("vg0", vg0);
         need("eta", eta);
         need("ratio", ratio);
+        need("ideality", ideality);
+        need("ideality_tc", ideality_tc);
         need("r1", r1);
         need("r1_tc1", r1_tc1);
         need("r1_tc2", r1_tc2);
@@ -59,6 +64,7 @@ module sorva_model (
         need("half", half);
         need("half_tc1", half_tc1);
         need("half_tc2", half_tc2);
+        need("amplifier_offset", amplifier_offset);
         need("offset", offset);
         loaded = 1;
     end
@@ -80,10 +86,15 @@ module sorva_model (
         return vg0 - (vg0 - vbe_27) * kelvin / T0 - eta * thermal_voltage(celsius) * $ln(kelvin / T0);
     endfunction
 
-    // i = vbe/r2 + VT ln(ratio)/r1, the same in every mirror leg
+    // dVBE = n VT ln(ratio)
+    function automatic real delta_base_emitter(input real celsius);
+        return ideality * (1.0 + ideality_tc * (celsius - 27.0)) * thermal_voltage(celsius) * $ln(ratio);
+    endfunction
+
+    // the leg of q2, i = vb/r2 + (vb - vbe2)/r1 with vb = vbe + the amplifier's offset, the same in every mirror leg
     function automatic real branch_current(input real celsius);
-        return base_emitter(celsius) / resistor(r2, r2_tc1, r2_tc2, celsius)
-             + thermal_voltage(celsius) * $ln(ratio) / resistor(r1, r1_tc1, r1_tc2, celsius);
+        return (base_emitter(celsius) + amplifier_offset) / resistor(r2, r2_tc1, r2_tc2, celsius)
+             + (delta_base_emitter(celsius) + amplifier_offset) / resistor(r1, r1_tc1, r1_tc2, celsius);
     endfunction
 
     // r3, the units that the code leaves in, and the half unit unless shift shorts it

@@ -30,7 +30,7 @@ unknowns = 3
 
 def test_plusargs_of_the_test_input():
     arguments = logic.plusargs(logic.PARAMETERS.read_text())
-    assert len(arguments) == 20
+    assert len(arguments) == 23
     assert "+vbe_27=0.62" in arguments and "+offset=0" in arguments
 
 
