@@ -124,6 +124,13 @@ def comparator_deck(header, netlist):
         body = body.replace(line, "")
     if ".include" in body:
         raise ValueError("the comp deck includes a file that the model bench does not provide")
+
+    # the bench searches 4 mV either side; the model takes any offset up to 40 mV, at 10 uV
+    for old, new in (("let lo = 0.596\n", "let lo = 0.56\n"), ("let hi = 0.604\n", "let hi = 0.64\n"),
+                     ("while step lt 9\n", "while step lt 13\n")):
+        if old not in body:
+            raise ValueError(f"the comp deck has no line {old.strip()}")
+        body = body.replace(old, new)
     stdcells = os.path.expandvars(STDCELLS)
     return f"{title}\n.include {header}\n.include {netlist}\n.include {stdcells}\n{body}"
 
