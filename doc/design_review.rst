@@ -56,9 +56,11 @@ First round and the first circuit
      - The last decision and TRIM_DONE on one edge let a tester store the trial bit.
      - serious
      - Decisions on rising edges 3 to 7, TRIM_DONE on edge 8.
-     - trim bench, whose tester latches TRIM_Q while TRIM_DONE is high; the fsm bench is not built
-       (pending)
-     - Codes 14, 13 and 15 stored and applied, VREF within 1.0 mV of 600 mV.
+     - trim bench, whose tester latches TRIM_Q while TRIM_DONE is high; fsm bench (row
+       logic_bench), which checks TRIM_Q stable while TRIM_DONE is high and TRIM_DONE on edge 8
+     - Codes 14, 13 and 15 stored and applied, VREF within 1.0 mV of 600 mV. The fsm bench passes
+       all 41 cases, and the planted fault that releases the search one edge early fails all 41
+       (``signoff sim signoff/sorva.toml fsm --corner tt``).
    * - 5
      - A core that never starts reads as settled at once and as 0 uA.
      - serious
@@ -93,8 +95,9 @@ First round and the first circuit
      - With TRIM_MODE high while VDD ramps, the FSM's reset never asserts.
      - margin
      - The FSM is held in reset while ready is low, as well as with TRIM_MODE low or PD high.
-     - fsm_reset, not built (pending); the trim bench starts with ready low
-     - Not measured yet.
+     - fsm_reset (row logic_reset), six power-up orders of PD and ready with TRIM_MODE high
+     - No output bit unknown after reset in any order (``signoff sim signoff/sorva.toml fsm_reset
+       --corner tt``).
    * - 10
      - The amplifier's input common mode falls to about 0.52 V at 85 C.
      - margin

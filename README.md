@@ -82,7 +82,9 @@ The project needs ngspice (45), Icarus Verilog (13), Yosys, KLayout (with its Py
 | `layout/` | the KLayout script that draws the core (`sorva_bgr.py`), the project's own measure of two kit rules (`rules.py`), and the step that turns the extraction into the simulated netlist (`extracted.py`) |
 | `rtl/` | trim logic in SystemVerilog and its d_cosim wrapper |
 | `sizing/` | robust geometric-programming sizing of the amplifier and mirrors, and its result |
-| `benches/` | ngspice decks, the command bench `tc.py`, and the Icarus testbenches of the trim logic (`fsm_tb.sv`, `fsm_reset_tb.sv`) with their runner `logic.py` |
+| `model/` | the chip-level model of VREF and the comparator decision in SystemVerilog (`sorva_model.sv`) |
+| `benches/` | ngspice decks, the command benches `tc.py` and `model.py` (with the model's Icarus top `model_chip.sv`), and the Icarus testbenches of the trim logic (`fsm_tb.sv`, `fsm_reset_tb.sv`) with their runner `logic.py` |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and timing script for the trim logic, and `run.py`, which runs it and prints its figures |
 | `signoff/` | the sign-off configurations (`sorva.toml` for the whole macro, `sorva_bgr.toml` for the drawn core alone), the locked limits copied unchanged, and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures, the plots with the script `plots.py` that draws them, the crossings table with its script `crossings.py`, the sigma budget with its script `budget.py`, and the picture of the drawn core with its script `layout_picture.py` |

@@ -8,7 +8,7 @@ Sorva is a 600 mV bandgap reference hard macro on IHP SG13G2. A Banba current-mo
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.32 V, 1.2 V nominal |
 | PD | input | power-down, active high; every branch off, VREF falls to VSS through the output resistor, trim logic in reset |
-| TRIM[4:0] | input | static trim code, used while TRIM_MODE is low |
+| TRIM[4:0] | input | static trim code, used while TRIM_MODE is low, PD is high or the start-up leg has not released, and until the search starts |
 | TRIM_MODE | input | high during production trim only |
 | VTGT | input, analog | tester-forced 600 mV target, gate load only |
 | TRIM_CLK | input | 25 kHz trim clock, needed only while TRIM_MODE is high |
@@ -108,6 +108,45 @@ At the passives-against-transistors corners the trim gives 600.76 mV (code 11, c
 On the schematic of the core the box TC is 1.3, 17.8 and 37.4 ppm/C, the PSRR 59.0, 69.1 and 54.3 dB and the phase margin 77.2, 77.3 and 76.9 degrees at tt, slow and fast (`signoff sim signoff/sorva.toml BENCH --schematic --samples 0`). The extracted wiring costs about 5 degrees of phase margin.
 
 The run took 88 CPU-min (5278 s of user time) and 11.9 min on 8 cores, of which the 55 trim runs take most. One trim run at tt takes 78 s on one core.
+
+## Chip-level model
+
+The model (`model/sorva_model.sv`) is SystemVerilog with real numbers. It gives VREF for any temperature, code and shift from the core's equations, and the comparator's decision with its offset, so that the trim logic and the whole trim can be run in Icarus. Temperatures are in kelvin in the diode law (T0 = 300.15 K) and in degrees Celsius elsewhere, with every resistor written as R(T) = R27 (1 + a1 (T - 27) + a2 (T - 27)^2).
+
+| Quantity | Equation |
+|---|---|
+| Q1's base-emitter voltage | VBE = VG0 - (VG0 - VBE27) T/T0 - eta VT ln(T/T0) |
+| Difference of Q1 and Q2 | dVBE = n VT ln N, with n = n27 (1 + alpha (T - 27)) |
+| Current in each mirror leg | I = (VBE + Vos)/R2 + (dVBE + Vos)/R1 |
+| Output resistor | Rout = R3 + k Ru + Rh while shift is low, R3 + k Ru while it is high (k the code) |
+| Output | VREF = I Rout, and 0 V with PD high |
+| Decision | high when VREF - VTGT > Voff, taken on the rising comparator clock |
+
+The model takes its parameters from block simulations at the corner that the `model` bench runs at, and none is typed in. The core is the drawn core extracted from its layout.
+
+| Parameter | Taken from | Value at tt |
+|---|---|---|
+| VBE27, VG0, eta | va of the running core at code 14, at 0, 42.5 and 85 C, solved exactly | 586.55 mV, 1.0018 V, 1.767 |
+| N | diode-connected npn13G2 on Q2's node over those on Q1's, counted in the netlist | 8 |
+| n27, alpha | va less Q2's node over VT ln N, fitted linear | 1.0163, 1.40e-4 /C |
+| Vos | vb less va, mean of the three points | 0.122 mV |
+| R2 | 0.2 V forced on va in power-down, where Q1 does not conduct | 1.092 MOhm, -2340 ppm/C |
+| R3, Ru, Rh | 1 uA into VREF in power-down, at codes 0 and 31 and with the half unit shorted | 605.1 kOhm, 1991.6 Ohm, 970.7 Ohm |
+| R1 | vb less Q2's node over the leg current less vb/R2, the leg current read as VREF over Rout at code 14 | 133.8 kOhm, -1851 ppm/C |
+| Voff | the comp bench's bisection, widened to 40 mV either side at 10 uV | 0.005 mV |
+
+VG0 and eta absorb the temperature dependence of Q1's own current, so they are not the device's band gap and exponent. The model's equations assume equal mirror legs, so the output leg's own error lands in R1.
+
+The `model` bench runs the trim logic and the model in Icarus through a production trim at 27 C, then holds the code found from 0 to 85 C in 5 C steps. The transistors are swept over the same temperatures at that code, and the bench prints the largest difference. At tt (`signoff sim signoff/sorva.toml model --corner tt`, 27 s of CPU time):
+
+| Figure | Model | Transistors, extracted core |
+|---|---|---|
+| Code found at 27 C | 14 | 14 (tc bench) |
+| VREF at 27 C | 600.09 mV | 599.89 mV |
+| Box TC, 0 to 85 C | 9.3 ppm/C | 1.8 ppm/C |
+| Largest difference, 0 to 85 C | 0.26 mV (row model_agreement, at most 1.5 mV) | |
+
+The model's own trim is held to 597 to 603 mV by a row of the project's own, model_vref_trimmed. A planted fault that types the width of the preamplifier's second input device as 46 um instead of 64 um moves the model's comparator offset to -19.2 mV, and the model then trims to code 4 and 581.24 mV. The transistor trim bench on the same fault also stops at code 4, at 581.21 mV (`signoff sim signoff/sorva.toml trim --corner tt` on a patched copy).
 
 ## Plots
 

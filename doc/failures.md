@@ -117,3 +117,11 @@ Four further attempts changed the amplifier, each in the sign-off benches on the
 8. With the strong pull-down, the park's release slowed by a long pull-up on parkb (0.15 um by 20 to 80 um) and 0.2 to 1 pF on parkb, so that the loop would take x over gradually. The peaks stayed at 44 to 47 % at tt and 39 to 40 % at slow, and settling at slow grew to 103 us at the slowest release. With the strong pull-down the core is already driven past its final current by the leg itself before ready rises.
 
 The peak rows stay on the pending list with the figures of the design as it stands. Parking x away from VDD without the relaxation needs a change to the amplifier's second stage that was not found in these attempts.
+
+## Model read 10 mV low with every block in one deck
+
+The first model bench simulated the running core and four power-down copies of the drawn core (for the output resistor and R2) in one deck, and the model missed the transistors by 10.2 mV at tt. The power-down copies leave the amplifier's inner nodes floating, and the operating point went through gmin and source stepping with singular-matrix warnings. The running core's VREF in that deck read 588.8 mV at 42.5 C and 590.0 mV at 85 C, against 599.89 and 599.98 mV for the same core alone. The running core alone agreed within 3 uV for reltol from 1e-4 to 1e-7. The running core and the power-down copies are now two decks.
+
+## Model missed by 0.9 mV with a constant emitter ratio
+
+With the decks apart the model still missed by 0.90 mV at tt. Two terms were absent. dVBE read 1.0125, 1.0186 and 1.0247 times VT ln 8 at 0, 42.5 and 85 C, so a constant ratio cannot follow it. The amplifier holds vb 0.11 to 0.14 mV above va, and that offset reaches both R2B and R1. The model now takes the emitter ratio from the netlist's device count (64 to 8), an ideality with a first-order temperature coefficient fitted to dVBE, and the amplifier's offset as the mean of vb less va. The largest difference is now 0.26 mV (`signoff sim signoff/sorva.toml model --corner tt`).
