@@ -18,7 +18,6 @@ ZERO_CELSIUS = 273.15
 T0 = ZERO_CELSIUS + 27.0
 
 FIT_TEMPERATURES = (0.0, 42.5, 85.0)
-CENTRE = 14
 FORCED_VA = 0.2
 TEST_CURRENT = 1e-6
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
