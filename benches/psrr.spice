@@ -1,4 +1,4 @@
-Sorva supply rejection at 1 kHz
+Sorva supply rejection against frequency
 .include ../netlist/sorva_bgr.spice
 .include ../netlist/sorva_startup.spice
 
@@ -23,13 +23,23 @@ optran 1 1 1 1u 400u 0
 op
 let vout = v(vref)
 let up = v(ready) gt v(vdd) / 2
-ac dec 20 10 10meg
+ac dec 20 1 10meg
 meas ac gain_1k find vdb(vref) at=1e3
 let rejection = -gain_1k
+
+* curve for the datasheet plot, and the decades around the limit
+let psrr_db = -vdb(vref)
+wrdata psrr_curve.txt psrr_db
+meas ac psrr_10 find psrr_db at=10
+meas ac psrr_10k find psrr_db at=1e4
+meas ac psrr_100k find psrr_db at=1e5
 let vout = op1.vout
 let up = op1.up
 if vout gt 0.55 and vout lt 0.65 and up
   echo "psrr_1k_db = $&rejection"
+  echo "psrr_10_db = $&psrr_10"
+  echo "psrr_10k_db = $&psrr_10k"
+  echo "psrr_100k_db = $&psrr_100k"
 else
   echo "dead circuit: vref $&vout V, ready $&up"
 end
