@@ -1,5 +1,7 @@
 """Writes the datasheet plots from sign-off simulations (the core extracted from its layout) (make plots)."""
 
+import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,15 +24,28 @@ def simulate(bench, corner):
     """One plain-corner run; the bench's folder is emptied by the next run, so read it at once.
 
     signoff sim exits non-zero when a row is missed, so the run is judged by the files it left.
+    A row with its own supply or temperature adds a folder beside the corner's (tt_temp_85_vdd_1.14),
+    so the folder is taken by its exact name.
     """
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
                           cwd=ROOT, capture_output=True, text=True)
     if "runs in" not in done.stdout:
         sys.exit(f"signoff sim {bench} at {corner} did not run:\n{done.stdout}{done.stderr}")
-    folders = sorted((RUNS / f"sorva.sim.{bench}" / "spec" / bench).glob(f"{corner}*"))
-    if len(folders) != 1:
-        sys.exit(f"expected one run folder for {bench} at {corner}, found {len(folders)}")
-    return folders[0]
+    folder = RUNS / f"sorva.sim.{bench}" / "spec" / bench / corner
+    if not folder.is_dir():
+        sys.exit(f"no run folder for {bench} at {corner}")
+    return folder
+
+
+def printed(log, name):
+    """A figure that a bench echoed once as 'name = number'; a dead circuit prints none."""
+    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
+    if len(found) != 1:
+        raise ValueError(f"{name} printed {len(found)} times")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise ValueError(f"{name} = {found[0]}")
+    return value
 
 
 def finish(figure, axes, xlabel, ylabel, title, name):
@@ -66,6 +81,39 @@ def startup_plot():
     finish(figure, axes, "time (us)", "mV", "Start-up at tt, PD high from 150 to 170 us", "startup.png")
 
 
+def line_plot():
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in ("tt", "slow", "fast"):
+        folder = simulate("line", corner)
+        slope = printed((folder / "run.log").read_text(), "slope_mv_v")
+        data = np.loadtxt(folder / "line_sweep.txt")
+        axes.plot(data[:, 0], data[:, 1] * 1e3, marker=".", label=f"{corner}, {slope:.1f} mV/V")
+    finish(figure, axes, "VDD (V)", "VREF (mV)", "Line regulation at code 14, extracted core", "line.png")
+
+
+def psrr_plot():
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in ("tt", "slow", "fast"):
+        folder = simulate("psrr", corner)
+        at_1k = printed((folder / "run.log").read_text(), "psrr_1k_db")
+        data = np.loadtxt(folder / "psrr_curve.txt")
+        axes.semilogx(data[:, 0], data[:, 1], label=f"{corner}, {at_1k:.1f} dB at 1 kHz")
+    finish(figure, axes, "frequency (Hz)", "PSRR (dB)", "Supply rejection at code 16, extracted core", "psrr.png")
+
+
+def noise_plot():
+    folder = simulate("noise", "tt")
+    low_band = printed((folder / "run.log").read_text(), "noise_lf_uv")
+    data = np.loadtxt(folder / "noise_curve.txt")
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.loglog(data[:, 0], data[:, 1] * 1e9, label=f"tt, {low_band:.0f} uV rms from 0.1 to 10 Hz")
+    finish(figure, axes, "frequency (Hz)", "nV/sqrt(Hz)", "VREF noise density at code 14, extracted core",
+           "noise.png")
+
+
 if __name__ == "__main__":
     temperature_plot()
     startup_plot()
+    line_plot()
+    psrr_plot()
+    noise_plot()
