@@ -79,6 +79,34 @@ On the schematic of the core the box TC is 1.3, 17.8 and 37.4 ppm/C, the PSRR 59
 
 The run took 88 CPU-min (5278 s of user time) and 11.9 min on 8 cores, of which the 55 trim runs take most. One trim run at tt takes 78 s on one core.
 
+## Supply rejection, noise and power-down
+
+Each figure below comes from `signoff sim signoff/sorva.toml BENCH --corner CORNER --samples 0`, with the bench in the last column and the corner of its column, on the extracted core. Line regulation is taken at code 14 from a dc sweep of VDD from 1.14 to 1.32 V at the corner's process and temperature. Its slope is held to 10 mV/V at every corner by the own row line_regulation, which is the 40 dB PSRR limit taken at dc. The other figures have no row. The PSRR bench keeps code 16. The power-down current is the supply current of the whole macro with PD raised at 80 us, after start-up, averaged from 150 to 200 us of a transient. A bench prints no figure unless VREF lies within 0.55 to 0.65 V with ready high (at every point of the sweep), and the power-down bench also requires VREF and ready to have fallen.
+
+| Figure | tt | slow | fast | cross_slow | cross_fast | Bench |
+|---|---|---|---|---|---|---|
+| VREF change, VDD 1.14 to 1.32 V | 0.21 mV | 0.12 mV | 0.60 mV | 0.11 mV | 0.54 mV | line |
+| Line regulation, end to end | 1.15 mV/V | 0.65 mV/V | 3.35 mV/V | 0.58 mV/V | 2.98 mV/V | line |
+| PSRR at 10 Hz | 59.3 dB | 77.8 dB | 54.6 dB | | | psrr |
+| PSRR at 1 kHz | 59.0 dB | 69.0 dB | 54.5 dB | | | psrr |
+| PSRR at 10 kHz | 49.2 dB | 49.0 dB | 48.0 dB | | | psrr |
+| PSRR at 100 kHz | 24.8 dB | 23.8 dB | 25.8 dB | | | psrr |
+| Power-down current, transistors | 7.9 nA | 1.0 nA | 269 nA | 2.6 nA | 33.8 nA | idd_pd |
+| Power-down current with the logic estimate | 16.5 nA | 9.6 nA | 277 nA | 11.2 nA | 42.4 nA | idd_pd |
+
+In the curves of the same runs the rejection is least between 220 and 360 kHz (20.3 dB at tt, 21.0 dB at slow and 19.2 dB at fast). The line regulation is worst at fast and cross_fast, where the rejection falls at the low end of the supply (44.7 dB at 1 kHz with fast transistors at 85 C and 1.14 V). The trim logic runs as RTL in power-down too, so its share of the power-down current is the cell leakage estimate of 8.6 nA from the kit's typical Liberty at 25 C, added at every corner. It understates the logic's leakage at the hot corners.
+
+The output noise at tt is below, from `.noise` on VREF with the 2 pF load (`signoff sim signoff/sorva.toml noise --corner tt --samples 0`). The kit's rhigh and rppd, which make every resistor of the core, give their thermal noise in `.noise`, as the unit test of resistor noise checks against 4kTR. The bands are integrated over the density on a grid of 20 points a decade.
+
+| Figure | tt |
+|---|---|
+| Noise density at 10 Hz | 11990 nV/sqrt(Hz) |
+| Noise density at 1 kHz | 1396 nV/sqrt(Hz) |
+| Integrated noise, 0.1 to 10 Hz | 81.3 uV rms |
+| Integrated noise, 10 Hz to 100 kHz | 226 uV rms |
+
+At slow and fast the same bench gives 81.4 and 84.6 uV rms from 0.1 to 10 Hz, and 224 and 234 uV rms from 10 Hz to 100 kHz. The density is still 440 nV/sqrt(Hz) at 100 kHz.
+
 ## Plots
 
 The plots are drawn by `make plots` from `signoff sim` runs at the plain corners, with the core extracted from its layout.
@@ -86,6 +114,12 @@ The plots are drawn by `make plots` from `signoff sim` runs at the plain corners
 ![VREF against temperature after a 27 C trim at tt, slow and fast](vref_temperature.png)
 
 ![Start-up at tt from a 10 us ramp and after a power-down pulse](startup.png)
+
+![VREF against VDD at code 14 at tt, slow and fast](line.png)
+
+![PSRR against frequency at code 16 at tt, slow and fast](psrr.png)
+
+![VREF noise density at code 14 at tt](noise.png)
 
 ## Corners
 
