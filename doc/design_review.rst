@@ -288,13 +288,25 @@ switches at the leg current (4 x 31 Ohm x 1.3 uA = 0.16 mV) and settling (0.1 mV
 transient. The kit's poly resistors were checked to make noise in ``.noise``
 (``tests/test_resistor_noise.py``). The noise reads 23.7, 21.1 and 29.9 uV at tt, slow and fast.
 
+VREF's own noise was left out of this budget. From ``.noise`` on VREF with its 2 pF load (noise
+bench) it is 226, 224 and 234 uV rms from 10 Hz to 100 kHz at tt, slow and fast, mostly the flicker
+noise of PMOS devices in the core, and the density has fallen to 440 nV/sqrt(Hz) at 100 kHz, where
+VREF's own 600 kOhm and 2 pF roll it off. Taken as 3 x 234 uV = 0.70 mV in root sum of squares
+with the comparator's term, it raises that term to 1.36 mV and the trim error to 2.89 mV, still
+inside 3 mV. This is an estimate from ``.noise`` for the same reason as above.
+
 Planted faults
 --------------
 
-=============================== ==================================================== ==================
-Fault                           Slip                                                  Caught by
-=============================== ==================================================== ==================
-startup_never_releases          detector bases wired to vss, so ready never rises     spec:startup
-npn_column_left_as_dummies      the npn array's inner columns stop one short, so a    lvs of sorva_bgr
-                                column of Q2 sites is drawn as dummies
-=============================== ==================================================== ==================
+================================= ====================================================== =======================
+Fault                             Slip                                                   Caught by
+================================= ====================================================== =======================
+startup_never_releases            detector bases wired to vss, so ready never rises      spec:startup
+npn_column_left_as_dummies        the npn array's inner columns stop one short, so a     lvs of sorva_bgr
+                                  column of Q2 sites is drawn as dummies
+comparator_pair_width_transposed  the preamplifier's second input device drawn 46 um     spec:model_vref_trimmed
+                                  wide instead of 64 um, an offset of -19.2 mV that the
+                                  model takes from its comparator block simulation
+fsm_released_after_one_flop       the search released from the first synchroniser        spec:logic_bench
+                                  flop, so TRIM_DONE rises on the seventh edge
+================================= ====================================================== =======================

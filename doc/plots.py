@@ -20,7 +20,7 @@ CONFIG = "signoff/sorva.toml"
 RUNS = ROOT / "build" / "signoff"
 
 
-def simulate(bench, corner):
+def simulate(bench, corner, folder_name=None):
     """One plain-corner run; the bench's folder is emptied by the next run, so read it at once.
 
     signoff sim exits non-zero when a row is missed, so the run is judged by the files it left.
@@ -31,7 +31,7 @@ def simulate(bench, corner):
                           cwd=ROOT, capture_output=True, text=True)
     if "runs in" not in done.stdout:
         sys.exit(f"signoff sim {bench} at {corner} did not run:\n{done.stdout}{done.stderr}")
-    folder = RUNS / f"sorva.sim.{bench}" / "spec" / bench / corner
+    folder = RUNS / f"sorva.sim.{bench}" / "spec" / bench / (folder_name or corner)
     if not folder.is_dir():
         sys.exit(f"no run folder for {bench} at {corner}")
     return folder
@@ -111,9 +111,40 @@ def noise_plot():
            "noise.png")
 
 
+def trim_plot():
+    folder = simulate("trim", "tt", "tt_temp_27")
+    data = np.loadtxt(folder / "trim_wave.txt")
+    time, vref, done = data[:, 0] * 1e6, data[:, 1], data[:, 3]
+    bits = data[:, 5:14:2]
+    shift = data[:, 15]
+    half = done.max() / 2
+    code = sum((bits[:, bit] > half) * (1 << bit) for bit in range(5))
+    window = (time > 100) & (time < 480)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot(time[window], vref[window] * 1e3, label="VREF")
+    axes.axhline(600, color="grey", linestyle=":", label="VTGT")
+    axes.set_ylim(570, 630)
+    code_axes = axes.twinx()
+    code_axes.step(time[window], code[window], where="post", color="tab:orange", label="ladder code")
+    code_axes.plot(time[window], (shift[window] > half) * 2 - 4, color="tab:green", label="shift (high at -2)")
+    code_axes.plot(time[window], (done[window] > half) * 2 - 8, color="tab:red", label="TRIM_DONE (high at -6)")
+    code_axes.set_ylim(-10, 32)
+    code_axes.set_ylabel("code")
+    lines = axes.get_legend_handles_labels()
+    more = code_axes.get_legend_handles_labels()
+    axes.legend(lines[0] + more[0], lines[1] + more[1], fontsize=7, loc="upper right")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VREF (mV)")
+    axes.set_title("One trim search at tt, TRIM_MODE high from 115 us")
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "trim.png")
+
+
 if __name__ == "__main__":
     temperature_plot()
     startup_plot()
+    trim_plot()
     line_plot()
     psrr_plot()
     noise_plot()

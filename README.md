@@ -33,7 +33,7 @@ The datasheet is `doc/datasheet.md`. The review of the plan and the figures that
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone. The core (`sorva_bgr`: core, amplifier and ladder) is drawn by `layout/sorva_bgr.py`, and every bench that contains it simulates its extracted layout with capacitance. The start-up block and the comparator are simulated from their transistor netlists and the logic as RTL in ngspice's d_cosim. The Source column says which. No figure comes from the model, which is not built yet.
+The figures below are from one run of `.ci/run` on a clean clone. The core (`sorva_bgr`: core, amplifier and ladder) is drawn by `layout/sorva_bgr.py`, and every bench that contains it simulates its extracted layout with capacitance. The start-up block and the comparator are simulated from their transistor netlists and the logic as RTL in ngspice's d_cosim. The chip-level model runs in Icarus on parameters taken from block simulations of the same netlists, the trim logic's own testbenches run the RTL in Icarus, and the routed logic is timed by OpenSTA after the kit's stock OpenROAD flow. The Source column says which.
 
 | Row | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -53,12 +53,20 @@ The figures below are from one run of `.ci/run` on a clean clone. The core (`sor
 | Comparator noise, estimate from .noise (own row) | 88 uV | 23.7 uV | 21.1 uV | 29.9 uV | schematic | comp_noise |
 | Ladder switch resistance (own row) | 40 Ohm | 22.9 Ohm | 19.5 Ohm | 31.0 Ohm | extracted | ladder |
 | Step from code 15 to 16 (own row) | 0.8 to 1.2 LSB | 1.04 LSB | 1.05 LSB | 0.92 LSB | extracted | ladder |
+| Line regulation, VDD 1.14 to 1.32 V, code 14 (own row) | 10 mV/V | 1.15 mV/V | 0.65 mV/V | 3.35 mV/V | extracted | line |
+| Model VREF against the transistors, 0 to 85 C | 1.5 mV at tt | 0.26 mV | | | model against extracted | model |
+| VREF after the model's own trim at 27 C (own row) | 600 mV ± 3 mV at tt | 600.09 mV (code 14) | | | model | model |
+| Trim logic testbench, 41 cases | 0 failures | 0 | | | RTL and model | fsm |
+| Reset test, six power-up orders | 0 unknown outputs | 0 | | | RTL | fsm_reset |
+| Setup slack, slow and fast Liberty, 5 % derate | 0 ns or more | 998.98 ns | | | routed logic | flow |
+| Hold slack, slow and fast Liberty, 5 % derate | 0 ns or more | 0.124 ns | | | routed logic | flow |
+| Routing and antenna violations | 0 | 0 | | | routed logic | flow |
 
-The drawn core passes DRC and LVS and measures 372.4 um by 285.3 um (1.0624e5 um2), in `signoff run signoff/sorva_bgr.toml` (SIGNOFF PASS). The figures at the two passives-against-transistors corners, the start-up crossings and the budgets are in the datasheet and the design review. Rows not met and parts not built are on the pending list, `signoff/pending`, with their reasons: the model, the logic's own benches, the stock flow, two planted faults that wait for them, and the start-up overshoot rows. The whole run takes 88 CPU-min, 12 min on 8 cores. `doc/crossings.md` holds each block's shortest bench at the crossings of the corners, run outside CI.
+The drawn core passes DRC and LVS and measures 372.4 um by 285.3 um (1.0624e5 um2), in `signoff run signoff/sorva_bgr.toml` (SIGNOFF PASS). The figures at the two passives-against-transistors corners, the start-up crossings and the budgets are in the datasheet and the design review. The only rows not met are the start-up overshoot rows, which stand on the pending list, `signoff/pending`, with their best figures and reasons. The routed trim logic has 74 cells in 1157.6 um2 on a 97.0 um by 97.0 um die. The whole run takes 88 CPU-min, 12 min on 8 cores. `doc/crossings.md` holds each block's shortest bench at the crossings of the corners, run outside CI.
 
 ## Tools
 
-The project needs ngspice (45), Icarus Verilog (13), Yosys, KLayout (with its Python module), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice (45), Icarus Verilog (13), Yosys, KLayout (with its Python module), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 

@@ -76,7 +76,7 @@ The untrimmed VREF at code 14 has a sigma of 5.74 mV over 30 mismatch samples at
 | cross_slow | 11 | 2.25 mV | 3.8 sigma | 6.9 sigma | 7 to 16 | 599.26 to 600.99 mV |
 | cross_fast | 19 | 1.63 mV | 4.7 sigma | 3.0 sigma | 13 to 26 | 599.47 to 600.88 mV |
 
-The trim error is half an LSB at res bcs (1.27 mV), 3 sigma of the comparator's offset and noise (1.17 mV at fast), four closed switches at the leg current (0.16 mV) and settling (0.1 mV), 2.70 mV in all against 3 mV. The comparator noise (24, 21 and 30 uV at tt, slow and fast) is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The trim error is half an LSB at res bcs (1.27 mV), 3 sigma of the comparator's offset and noise and of VREF's own noise in root sum of squares (1.36 mV at fast), four closed switches at the leg current (0.16 mV) and settling (0.1 mV), 2.89 mV in all against 3 mV. The comparator noise (24, 21 and 30 uV at tt, slow and fast) and VREF's noise (234 uV rms from 10 Hz to 100 kHz at fast, see Supply rejection, noise and power-down) are estimates from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Characteristics
 
@@ -183,6 +183,8 @@ The plots are drawn by `make plots` from `signoff sim` runs at the plain corners
 ![VREF against temperature after a 27 C trim at tt, slow and fast](vref_temperature.png)
 
 ![Start-up at tt from a 10 us ramp and after a power-down pulse](startup.png)
+
+![One trim search at tt: VREF, the ladder code, shift and TRIM_DONE](trim.png)
 
 ![VREF against VDD at code 14 at tt, slow and fast](line.png)
 
