@@ -80,7 +80,7 @@ The trim error is half an LSB at res bcs (1.27 mV), 3 sigma of the comparator's 
 
 ## Characteristics
 
-The figures are from one run of `.ci/run` on a clean clone (`signoff run signoff/sorva.toml`, SIGNOFF OPEN). The core (`sorva_bgr`: core, amplifier and ladder) is simulated from its extracted layout with capacitance, the start-up block and comparator from their transistor netlists, and the trim logic as RTL in ngspice. Mismatch rows give the range over the samples. The source column says where each figure comes from: extracted (the drawn core in the circuit) or schematic (the comparator bench, which contains no part of the drawn core).
+The figures are from one run of `.ci/run` on a clean clone (`signoff run signoff/sorva.toml`, SIGNOFF OPEN). The core (`sorva_bgr`: core, amplifier and ladder) is simulated from its extracted layout with capacitance, the start-up block and comparator from their transistor netlists, and the trim logic as RTL in ngspice. Mismatch rows give the range over the samples. The source column says where each figure comes from: extracted (the drawn core in the circuit), schematic (the comparator bench, which contains no part of the drawn core), model (the chip-level model in Icarus), RTL, or routed logic (the stock flow's result timed by OpenSTA).
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -102,12 +102,20 @@ The figures are from one run of `.ci/run` on a clean clone (`signoff run signoff
 | Comparator input-referred noise, estimate | 88 uV | 23.7 uV | 21.1 uV | 29.9 uV | schematic |
 | Ladder switch resistance | 40 Ohm | 22.9 Ohm | 19.5 Ohm | 31.0 Ohm | extracted |
 | Step from code 15 to 16 | 0.8 to 1.2 LSB | 1.04 LSB | 1.05 LSB | 0.92 LSB | extracted |
+| Line regulation, VDD 1.14 to 1.32 V, code 14 | 10 mV/V (own row) | 1.15 mV/V | 0.65 mV/V | 3.35 mV/V | extracted |
+| Model VREF against the transistors, 0 to 85 C | 1.5 mV at tt | 0.26 mV | | | model against extracted |
+| VREF after the model's own trim at 27 C | 597 to 603 mV at tt (own row) | 600.09 mV (code 14) | | | model |
+| Trim logic testbench, failures | 0 | 0 of 41 cases | | | RTL and model |
+| Reset test, unknown outputs | 0 | 0 in six orders | | | RTL |
+| Setup slack of the routed logic, slow and fast Liberty, 5 % derate | 0 ns or more | 998.98 ns | | | routed logic |
+| Hold slack of the routed logic, slow and fast Liberty, 5 % derate | 0 ns or more | 0.124 ns | | | routed logic |
+| Routing and antenna violations of the routed logic | 0 | 0 | | | routed logic |
 
 At the passives-against-transistors corners the trim gives 600.76 mV (code 11, cross_slow) and 600.35 mV (code 19, cross_fast), the box TC 16.6 and 15.0 ppm/C, PSRR 63.4 and 52.5 dB, and the phase margin 70.7 and 74.3 degrees. With fast transistors at 85 C and 1.14 V the PSRR is 44.7 dB. Start-up was also run at the crossings of the corners, 5 mismatch samples at 1.14 V and at 1.32 V each. With slow transistors at 85 C it settles in 36.8 to 38.4 us, and with fast transistors at 0 C in 18.2 to 19.0 us. With PD held high through the ramp, the same crossings settle in 28.8 to 30.5 us and 13.8 to 14.0 us after PD falls. The supply current includes 8.6 nA of logic cell leakage, an estimate from the kit's Liberty, because the logic runs as RTL.
 
 On the schematic of the core the box TC is 1.3, 17.8 and 37.4 ppm/C, the PSRR 59.0, 69.1 and 54.3 dB and the phase margin 77.2, 77.3 and 76.9 degrees at tt, slow and fast (`signoff sim signoff/sorva.toml BENCH --schematic --samples 0`). The extracted wiring costs about 5 degrees of phase margin.
 
-The run took 88 CPU-min (5278 s of user time) and 11.9 min on 8 cores, of which the 55 trim runs take most. One trim run at tt takes 78 s on one core.
+The run took 85 CPU-min (5060 s of user time and 53 s of system time) and 11.8 min on 8 cores, of which the 55 trim runs take most. One trim run at tt takes 78 s on one core. The noise and power-down benches have no row, so `signoff run` leaves them out, and their figures below come from `signoff sim` runs of their own.
 
 ## Supply rejection, noise and power-down
 
