@@ -72,6 +72,9 @@ Ic 0 rc {current}
 Vforce va0 0 {forced}
 
 .control
+* the dummy ends of the strings and the amplifier's inner nodes float in power-down; without a
+* shunt the solver settles them where they leak about 1 % of r2's current at 42.5 and 85 C
+option rshunt=1e13
 dc temp {first} {last} {step}
 let r2 = {forced} / (-i(vforce))
 let rout_0 = v(r0) / {current}

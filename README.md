@@ -54,8 +54,8 @@ The figures below are from one run of `.ci/run` on a clean clone. The core (`sor
 | Ladder switch resistance (own row) | 40 Ohm | 22.9 Ohm | 19.5 Ohm | 31.0 Ohm | extracted | ladder |
 | Step from code 15 to 16 (own row) | 0.8 to 1.2 LSB | 1.04 LSB | 1.05 LSB | 0.92 LSB | extracted | ladder |
 | Line regulation, VDD 1.14 to 1.32 V, code 14 (own row) | 10 mV/V | 1.15 mV/V | 0.65 mV/V | 3.35 mV/V | extracted | line |
-| Model VREF against the transistors, 0 to 85 C | 1.5 mV at tt | 0.26 mV | | | model against extracted | model |
-| VREF after the model's own trim at 27 C (own row) | 600 mV ± 3 mV at tt | 600.09 mV (code 14) | | | model | model |
+| Model VREF against the transistors, 0 to 85 C | 1.5 mV at tt | 0.10 mV | | | model against extracted | model |
+| VREF after the model's own trim at 27 C (own row) | 600 mV ± 3 mV at tt | 599.94 mV (code 14) | | | model | model |
 | Trim logic testbench, 41 cases | 0 failures | 0 | | | RTL and model | fsm |
 | Reset test, six power-up orders | 0 unknown outputs | 0 | | | RTL | fsm_reset |
 | Setup slack, slow and fast Liberty, 5 % derate | 0 ns or more | 998.98 ns | | | routed logic | flow |

@@ -103,8 +103,8 @@ The figures are from one run of `.ci/run` on a clean clone (`signoff run signoff
 | Ladder switch resistance | 40 Ohm | 22.9 Ohm | 19.5 Ohm | 31.0 Ohm | extracted |
 | Step from code 15 to 16 | 0.8 to 1.2 LSB | 1.04 LSB | 1.05 LSB | 0.92 LSB | extracted |
 | Line regulation, VDD 1.14 to 1.32 V, code 14 | 10 mV/V (own row) | 1.15 mV/V | 0.65 mV/V | 3.35 mV/V | extracted |
-| Model VREF against the transistors, 0 to 85 C | 1.5 mV at tt | 0.26 mV | | | model against extracted |
-| VREF after the model's own trim at 27 C | 597 to 603 mV at tt (own row) | 600.09 mV (code 14) | | | model |
+| Model VREF against the transistors, 0 to 85 C | 1.5 mV at tt | 0.10 mV | | | model against extracted |
+| VREF after the model's own trim at 27 C | 597 to 603 mV at tt (own row) | 599.94 mV (code 14) | | | model |
 | Trim logic testbench, failures | 0 | 0 of 41 cases | | | RTL and model |
 | Reset test, unknown outputs | 0 | 0 in six orders | | | RTL |
 | Setup slack of the routed logic, slow and fast Liberty, 5 % derate | 0 ns or more | 998.98 ns | | | routed logic |
@@ -166,23 +166,23 @@ The model takes its parameters from block simulations at the corner that the `mo
 | N | diode-connected npn13G2 on Q2's node over those on Q1's, counted in the netlist | 8 |
 | n27, alpha | va less Q2's node over VT ln N, fitted linear | 1.0163, 1.40e-4 /C |
 | Vos | vb less va, mean of the three points | 0.122 mV |
-| R2 | 0.2 V forced on va in power-down, where Q1 does not conduct | 1.092 MOhm, -2340 ppm/C |
-| R3, Ru, Rh | 1 uA into VREF in power-down, at codes 0 and 31 and with the half unit shorted | 605.1 kOhm, 1991.6 Ohm, 970.7 Ohm |
-| R1 | vb less Q2's node over the leg current less vb/R2, the leg current read as VREF over Rout at code 14 | 133.8 kOhm, -1851 ppm/C |
+| R2 | 0.2 V forced on va in power-down, where Q1 does not conduct, with every node shunted by 10 TOhm | 1.102 MOhm, -2118 ppm/C |
+| R3, Ru, Rh | 1 uA into VREF in power-down, at codes 0 and 31 and with the half unit shorted | 605.1 kOhm, 1991.8 Ohm, 971.4 Ohm |
+| R1 | vb less Q2's node over the leg current less vb/R2, the leg current read as VREF over Rout at code 14 | 132.4 kOhm, -2104 ppm/C |
 | Voff | the comp bench's bisection, widened to 40 mV either side at 10 uV | 0.005 mV |
 
 VG0 and eta absorb the temperature dependence of Q1's own current, so they are not the device's band gap and exponent. The model's equations assume equal mirror legs, so the output leg's own error lands in R1.
 
-The `model` bench runs the trim logic and the model in Icarus through a production trim at 27 C, then holds the code found from 0 to 85 C in 5 C steps. The transistors are swept over the same temperatures at that code, and the bench prints the largest difference. At tt (`signoff sim signoff/sorva.toml model --corner tt`, 27 s of CPU time):
+The `model` bench runs the trim logic and the model in Icarus through a production trim at 27 C, then holds the code found from 0 to 85 C in 5 C steps. The transistors are swept over the same temperatures at that code, and the bench prints the largest difference. At tt (`signoff sim signoff/sorva.toml model --corner tt`, about 30 s of CPU time):
 
 | Figure | Model | Transistors, extracted core |
 |---|---|---|
 | Code found at 27 C | 14 | 14 (tc bench) |
-| VREF at 27 C | 600.09 mV | 599.89 mV |
-| Box TC, 0 to 85 C | 9.3 ppm/C | 1.8 ppm/C |
-| Largest difference, 0 to 85 C | 0.26 mV (row model_agreement, at most 1.5 mV) | |
+| VREF at 27 C | 599.94 mV | 599.89 mV |
+| Box TC, 0 to 85 C | 2.2 ppm/C | 1.8 ppm/C |
+| Largest difference, 0 to 85 C | 0.10 mV (row model_agreement, at most 1.5 mV) | |
 
-The model's own trim is held to 597 to 603 mV by a row of the project's own, model_vref_trimmed. A planted fault that types the width of the preamplifier's second input device as 46 um instead of 64 um moves the model's comparator offset to -19.2 mV, and the model then trims to code 4 and 581.24 mV. The transistor trim bench on the same fault also stops at code 4, at 581.21 mV (`signoff sim signoff/sorva.toml trim --corner tt` on a patched copy).
+The model's own trim is held to 597 to 603 mV by a row of the project's own, model_vref_trimmed. A planted fault that types the width of the preamplifier's second input device as 46 um instead of 64 um moves the model's comparator offset to -19.2 mV, and the model then trims to code 4 and 581.09 mV. The transistor trim bench on the same fault also stops at code 4, at 581.21 mV (`signoff sim signoff/sorva.toml trim --corner tt` on a patched copy).
 
 ## Plots
 

@@ -124,4 +124,8 @@ The first model bench simulated the running core and four power-down copies of t
 
 ## Model missed by 0.9 mV with a constant emitter ratio
 
-With the decks apart the model still missed by 0.90 mV at tt. Two terms were absent. dVBE read 1.0125, 1.0186 and 1.0247 times VT ln 8 at 0, 42.5 and 85 C, so a constant ratio cannot follow it. The amplifier holds vb 0.11 to 0.14 mV above va, and that offset reaches both R2B and R1. The model now takes the emitter ratio from the netlist's device count (64 to 8), an ideality with a first-order temperature coefficient fitted to dVBE, and the amplifier's offset as the mean of vb less va. The largest difference is now 0.26 mV (`signoff sim signoff/sorva.toml model --corner tt`).
+With the decks apart the model still missed by 0.90 mV at tt. Two terms were absent. dVBE read 1.0125, 1.0186 and 1.0247 times VT ln 8 at 0, 42.5 and 85 C, so a constant ratio cannot follow it. The amplifier holds vb 0.11 to 0.14 mV above va, and that offset reaches both R2B and R1. The model now takes the emitter ratio from the netlist's device count (64 to 8), an ideality with a first-order temperature coefficient fitted to dVBE, and the amplifier's offset as the mean of vb less va. The largest difference fell to 0.26 mV (`signoff sim signoff/sorva.toml model --corner tt`).
+
+## R2 read 1 % low in power-down
+
+The model's R2 came out with a first-order coefficient of -2340 ppm/C and a second-order one of 5.2e-6, where its 41 rhigh and 41 rppd units give about -2117 ppm/C, and R2 over R3 was not monotonic in temperature (1.813, 1.805 and 1.818 at 0, 42.5 and 85 C). In the power-down deck the dummy ends of the strings and the amplifier's inner nodes float, the operating point went through gmin stepping, and at 42.5 and 85 C about 1 % more current flowed into the forced va than R2 takes. With every node shunted by 10 TOhm, R2 reads 1.16625, 1.06601 and 0.97354 MOhm, -2118 ppm/C, while the output resistor moves by under 0.01 %. The resistors deck now sets the shunt, and the largest difference of the model is 0.10 mV at tt, with its box TC 2.2 ppm/C against 1.8 ppm/C for the transistors.
