@@ -62,7 +62,7 @@ The figures below are from one run of `.ci/run` on a clean clone. The core (`sor
 | Hold slack, slow and fast Liberty, 5 % derate | 0 ns or more | 0.124 ns | | | routed logic | flow |
 | Routing and antenna violations | 0 | 0 | | | routed logic | flow |
 
-The drawn core passes DRC and LVS and measures 372.4 um by 285.3 um (1.0624e5 um2), in `signoff run signoff/sorva_bgr.toml` (SIGNOFF PASS). The figures at the two passives-against-transistors corners, the start-up crossings and the budgets are in the datasheet and the design review. The only rows not met are the start-up overshoot rows, which stand on the pending list, `signoff/pending`, with their best figures and reasons. The routed trim logic has 74 cells in 1157.6 um2 on a 97.0 um by 97.0 um die. The whole run takes 85 CPU-min, 12 min on 8 cores. `doc/crossings.md` holds each block's shortest bench at the crossings of the corners, run outside CI.
+The drawn core passes DRC and LVS and measures 372.4 um by 285.3 um (1.0624e5 um2), in `signoff run signoff/sorva_bgr.toml` (SIGNOFF PASS). The figures at the two passives-against-transistors corners, the start-up crossings and the budgets are in the datasheet and the design review. The only rows not met are the start-up overshoot rows, which stand on the pending list, `signoff/pending`, with their best figures and reasons. The routed trim logic has 74 cells in 1157.6 um2 on a 97.0 um by 97.0 um die. The whole run takes 81 CPU-min, 11.4 min on 8 cores. `doc/crossings.md` holds each block's shortest bench at the crossings of the corners, run outside CI.
 
 ## Tools
 

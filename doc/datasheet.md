@@ -115,7 +115,7 @@ At the passives-against-transistors corners the trim gives 600.76 mV (code 11, c
 
 On the schematic of the core the box TC is 1.3, 17.8 and 37.4 ppm/C, the PSRR 59.0, 69.1 and 54.3 dB and the phase margin 77.2, 77.3 and 76.9 degrees at tt, slow and fast (`signoff sim signoff/sorva.toml BENCH --schematic --samples 0`). The extracted wiring costs about 5 degrees of phase margin.
 
-The run took 85 CPU-min (5060 s of user time and 53 s of system time) and 11.8 min on 8 cores, of which the 55 trim runs take most. One trim run at tt takes 78 s on one core. The noise and power-down benches have no row, so `signoff run` leaves them out, and their figures below come from `signoff sim` runs of their own.
+The run took 81 CPU-min (4821 s of user time and 51 s of system time) and 11.4 min on 8 cores, of which the 55 trim runs take most. One trim run at tt takes 78 s on one core. The noise and power-down benches have no row, so `signoff run` leaves them out, and their figures below come from `signoff sim` runs of their own.
 
 ## Supply rejection, noise and power-down
 
