@@ -243,33 +243,22 @@ def largest_difference(model, transistor):
     return max(abs(a - b) for a, b in zip(model, transistor))
 
 
-def simulate(deck, name, folder):
-    path = (folder / f"{name}.sp").resolve()
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^(error|.*timestep too small)", log):
-        raise RuntimeError(f"ngspice failed, see {folder / (name + '.log')}")
-    return done.stdout
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    measured = parse_blocks(simulate(core_deck(header, netlist), "core", folder), CORE_MEASURED)
-    measured.update(parse_blocks(simulate(resistors_deck(header, netlist), "resistors", folder), RESISTORS_MEASURED))
+    measured = parse_blocks(tc.simulate(core_deck(header, netlist), "core", folder), CORE_MEASURED)
+    measured.update(parse_blocks(tc.simulate(resistors_deck(header, netlist), "resistors", folder), RESISTORS_MEASURED))
     if not (np.all(measured["ready"] > 0.5) and np.all(abs(measured["vref"] - 0.6) < 0.05)):
         print(f"dead circuit: vref {measured['vref']}, ready {measured['ready']}")
         return
-    offset = parse_offset(simulate(comparator_deck(header, netlist), "comparator", folder))
+    offset = parse_offset(tc.simulate(comparator_deck(header, netlist), "comparator", folder))
     parameters = fit(measured, offset, emitter_ratio(Path(netlist).read_text()))
     for name in PARAMETERS:
         print(f"# {name} {parameters[name]:.6g}")
 
     code, model_27, model = run_model(parameters, folder)
-    trimmed, ready, transistor = tc.parse_sweep(simulate(tc.deck(header, netlist, code), "sweep", folder))
+    trimmed, ready, transistor = tc.parse_sweep(tc.simulate(tc.deck(header, netlist, code), "sweep", folder))
     if not (0.55 < trimmed < 0.65 and ready):
         print(f"dead circuit at code {code}: vref {trimmed} V, ready {ready}")
         return

@@ -102,15 +102,22 @@ def parse(log):
     return (code, *parse_sweep(log))
 
 
+def simulate(text, name, folder):
+    """Runs a deck in the run folder, keeping NAME.sp and NAME.log, and gives ngspice's output."""
+    path = (folder / f"{name}.sp").resolve()
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?im)^(error|.*timestep too small)", log):
+        sys.exit(f"ngspice failed, see {folder / (name + '.log')}")
+    return done.stdout
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    path = (folder / "tc.sp").resolve()
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
-    (folder / "tc.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^(error|.*timestep too small)", done.stdout + done.stderr):
-        sys.exit(f"ngspice failed, see {folder / 'tc.log'}")
-    code, trimmed, ready, sweep = parse(done.stdout)
+    output = simulate(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]), "tc", folder)
+    code, trimmed, ready, sweep = parse(output)
     print(f"code = {code}")
     if not (0.55 < trimmed < 0.65 and ready):
         print(f"dead circuit: vref {trimmed} V, ready {ready}")
