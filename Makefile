@@ -19,7 +19,8 @@ layout: gds build/extracted/sorva_bgr_simulated.spice
 
 gds: build/gds/sorva_bgr.gds
 
-build/gds/sorva_bgr.gds: layout/sorva_bgr.py
+build/gds/sorva_bgr.gds: layout/sorva_bgr.py layout/netlist.py netlist/sorva_bgr.spice netlist/sorva_core.spice \
+		netlist/sorva_amp.spice netlist/sorva_ladder.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sorva_bgr.py
 
 # the extraction that the benches simulate, with the npn13G2 self-heating off as in the schematic

@@ -4,79 +4,113 @@ from pathlib import Path
 
 import pya
 
-# counts and sizes, equal to the schematic
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from netlist import Netlist, parallel, series, size
 
-SITE = 8                                    # npn13G2 a site, q1 (va) at the centre, q2 (ne) on the other eight
-RHIGH = ("2u", "35u")
-RPPD = ("1u", "7.5u")
+ROOT = Path(__file__).resolve().parent.parent
 
-# resistor: top node, bottom node, rhigh units from the top node, then rppd units
-RESISTORS = {
-    "R1": ("vb", "ne", 5, 4),
-    "R2A": ("va", "vss", 41, 41),
-    "R2B": ("vb", "vss", 41, 41),
-    "R3": ("vref", "n4", 24, 4),
-    "RDA": ("vdd", "sa", 8, 0),
-    "RDB": ("vdd", "sb", 8, 0),
-    "RDC": ("vdd", "sc", 8, 0),
-}
+# placement, by the schematic's device names
 
-# ladder segments of rppd units: top node, bottom node, units; then two units in parallel from nh to vss
-LADDER = [("n4", "n3", 16), ("n3", "n2", 8), ("n2", "n1", 4), ("n1", "n0", 2), ("n0", "nh", 1)]
-HALF_UNITS = 2
+# npn13G2 sites, bottom line first, each two lines of the array high
+SITES = [["Q2A", "Q2B", "Q2C"], ["Q2D", "Q1", "Q2E"], ["Q2F", "Q2G", "Q2H"]]
+SITE_LINES = 2
 
-# amplifier resistors, drawn as equal series segments: model, w, l of a segment, segments, ends
-AMP_RESISTORS = {
-    "XR1": ("rhigh", "0.5u", "32.7u", 2, "a_se", "a_sb"),
-    "XR2": ("rhigh", "0.5u", "38.99u", 30, "a_pgs", "a_pgf"),
-    "XR3": ("rppd", "0.5u", "43.58u", 5, "a_x", "a_cz"),
-}
+# unit strings, rhigh units first from the top node
+RESISTOR_STRINGS = ["R1", "R2A", "R2B", "R3", "RDA", "RDB", "RDC"]
+# ladder segments of rppd units, then the half unit's units in parallel
+LADDER_STRINGS = ["RS4", "RS3", "RS2", "RS1", "RS0"]
+HALF_UNIT = "RH"
 
-# cap_cmim: side, top plate, bottom plate
-CAPS = {"XC1": ("51u", "a_cz", "ea_out"), "XC2": ("37.2u", "a_pgf", "vdd")}
+# amplifier resistors, drawn as equal series segments
+AMP_SEGMENTS = {"XR1": 2, "XR2": 30, "XR3": 5}
+CAP_NAMES = ["XC1", "XC2"]
 
-# mos: model, drain, gate, source, w, l, fingers; a name listed n times in a row is drawn as n parallel parts
-MOS = {
-    "XMPA": ("pmos", "va", "pg", "sa", 2.85, 3.5, 1),
-    "XMPB": ("pmos", "vb", "pg", "sb", 2.85, 3.5, 1),
-    "XMPC": ("pmos", "vref", "pg", "sc", 2.85, 3.5, 1),
-    "XMPD": ("pmos", "pg", "pdb", "vdd", 1.0, 0.13, 1),
-    "XMIP": ("pmos", "pdb", "pd", "vdd", 0.5, 0.13, 1),
-    "XMIN": ("nmos", "pdb", "pd", "vss", 0.3, 0.13, 1),
-    "XM1": ("nmos", "a_x", "vb", "a_tail", 40, 19.65, 1),
-    "XM2": ("nmos", "a_y", "va", "a_tail", 40, 19.65, 1),
-    "XM3": ("pmos", "a_x", "a_y", "vdd", 13.45, 4.4, 1),
-    "XM4": ("pmos", "a_y", "a_y", "vdd", 13.45, 4.4, 1),
-    "XM5": ("nmos", "a_tail", "a_nb", "vss", 0.65, 20, 1),
-    "XM6": ("pmos", "ea_out", "a_x", "vdd", 20.4, 4.4, 1),
-    "XM7": ("nmos", "ea_out", "a_nb", "vss", 0.5, 20, 1),
-    "XM8": ("nmos", "a_nb", "a_nb", "vss", 1.3, 20, 1),
-    "XM9": ("pmos", "a_nb", "a_pgf", "a_sb", 2.65, 3.5, 1),
-    "XM10": ("pmos", "a_se", "pd", "vdd", 1.0, 0.15, 1),
-    "XM11": ("nmos", "a_nb", "pd", "vss", 0.5, 0.5, 1),
-    "XM12": ("pmos", "a_x", "a_parkb", "vdd", 0.5, 0.5, 1),
-    "XM13": ("nmos", "a_park", "a_nb", "vss", 0.5, 20, 1),
-    "XM14": ("pmos", "a_park", "vss", "vdd", 0.15, 80, 1),
-    "XM15": ("pmos", "a_parkb", "a_park", "vdd", 0.15, 2, 1),
-    "XM16": ("nmos", "a_parkb", "a_park", "vss", 0.15, 2, 1),
-    "XM17": ("pmos", "pg", "pd", "a_pgs", 1.0, 2, 1),
-    "XM18": ("nmos", "pg", "a_pdb", "a_pgs", 1.0, 2, 1),
-    "XM19": ("pmos", "a_pdb", "pd", "vdd", 0.15, 1, 1),
-    "XM20": ("nmos", "a_pdb", "pd", "vss", 0.15, 1, 1),
-    "XMSH": ("nmos", "nh", "shift", "vss", 20, 0.13, 4),
-    **{f"XMS{bit}": ("nmos", top, f"g{bit}", bottom, 20, 0.13, 4) for bit, (top, bottom, _) in zip(range(4, -1, -1), LADDER)},
-    **{f"XMIP{bit}": ("pmos", f"g{bit}", f"b{bit}", "vdd", 0.6, 0.13, 1) for bit in range(5)},
-    **{f"XMIN{bit}": ("nmos", f"g{bit}", f"b{bit}", "vss", 0.3, 0.13, 1) for bit in range(5)},
-}
-MIRROR_DUMMY = ("pmos", "vdd", "vdd", "vdd", 1.425, 3.5, 1)
-
+# a name listed n times in a row is drawn as n parallel parts
 PMOS_ROW = ["dummy", "XMPA", "XMPB", "XMPC", "XMPC", "XMPB", "XMPA", "dummy", "XMPD", "XMIP",
             "XM3", "XM4", "XM6", "XM9", "XM10", "XM12", "XM14", "XM15", "XM17", "XM19",
             "XMIP4", "XMIP3", "XMIP2", "XMIP1", "XMIP0"]
 NMOS_ROW = ["XM1", "XM2", "XM2", "XM1", "XM5", "XM7", "XM8", "XM13", "XM11", "XM16", "XM18", "XM20", "XMIN",
             "XMS4", "XMS3", "XMS2", "XMS1", "XMS0", "XMSH", "XMIN4", "XMIN3", "XMIN2", "XMIN1", "XMIN0"]
 
-PORTS = ["vdd", "vss", "ea_out", "pg", "va", "vref", "pd", "b0", "b1", "b2", "b3", "b4", "shift"]
+# sizes, site_counts and nets from the schematic
+
+PCELLS = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos", "rhigh": "rhigh", "rppd": "rppd", "cap_cmim": "cmim"}
+netlist = Netlist(ROOT / "netlist/sorva_bgr.spice", "sorva_bgr", prefixes={"Xamp": "a_"})
+PORTS = netlist.ports
+resistor_units = []
+
+
+def um(value):
+    return f"{round(value, 3):g}u"
+
+
+def pcell_name(device, *models):
+    if device.model not in models:
+        raise RuntimeError(f"{device.name} is a {device.model}, drawn here only as {' or '.join(models)}")
+    return PCELLS[device.model]
+
+
+def chain(name, models=("rhigh", "rppd")):
+    # top node, bottom node, then the count of each model
+    units = netlist.units(f"X{name}")
+    order = [models.index(unit.model) if unit.model in models else len(models) for unit in units]
+    if order != sorted(order) or order[-1] == len(models):
+        raise RuntimeError(f"X{name} is drawn as {' units, then '.join(models)} units, in series")
+    resistor_units.extend(units)
+    return (*series(units), *(order.count(index) for index in range(len(models))))
+
+
+def site(name):
+    diodes = netlist.units(f"X{name}")
+    node = diodes[0].nodes[0]
+    for diode in diodes:
+        if (diode.model, diode.nodes, diode.params.get("Nx")) != ("npn13G2", (node, node, "vss", "vss"), "1"):
+            raise RuntimeError(f"{diode.name} is drawn as a one-emitter npn13G2 diode from {node} to vss")
+    return node, len(diodes)
+
+
+SITE_NODES = {name: site(name) for line in SITES for name in line}
+site_counts = {count for _, count in SITE_NODES.values()}
+if len(site_counts) != 1 or min(site_counts) % SITE_LINES:
+    raise RuntimeError(f"npn sites hold {sorted(site_counts)} devices, the array needs one count in {SITE_LINES} full lines")
+SITE = (min(site_counts) // SITE_LINES, SITE_LINES)
+
+RESISTORS = {name: chain(name) for name in RESISTOR_STRINGS}
+LADDER = {name: chain(name, ("rppd",)) for name in LADDER_STRINGS}
+half_units = netlist.units(f"X{HALF_UNIT}")
+if any(unit.model != "rppd" for unit in half_units):
+    raise RuntimeError(f"X{HALF_UNIT} is drawn as rppd units in parallel")
+resistor_units.extend(half_units)
+HALF = (len(half_units), *parallel(half_units))
+RHIGH, RPPD = ((um(w), um(l)) for w, l in (size(resistor_units, "rhigh"), size(resistor_units, "rppd")))
+
+AMP_RESISTORS = {}
+for name, segments in AMP_SEGMENTS.items():
+    device = netlist.device(name)
+    AMP_RESISTORS[name] = (pcell_name(device, "rhigh", "rppd"), um(device.w), um(device.l / segments), segments,
+                           *device.nodes[:2])
+
+CAPS = {}
+for name in CAP_NAMES:
+    device = netlist.device(name)
+    pcell_name(device, "cap_cmim")
+    if device.w != device.l:
+        raise RuntimeError(f"{name} is drawn square")
+    CAPS[name] = (um(device.w), *device.nodes[:2])
+
+# model, drain, gate, source, w, l, fingers, bulk
+MOS = {}
+for name in dict.fromkeys(PMOS_ROW + NMOS_ROW):
+    if name != "dummy":
+        device = netlist.device(name)
+        MOS[name] = (pcell_name(device, "sg13_lv_pmos", "sg13_lv_nmos"), *device.nodes[:3],
+                     device.w, device.l, device.ng, device.nodes[3])
+
+# mirror dummies, each one part of XMPA tied to vdd
+part = MOS["XMPA"]
+MIRROR_DUMMY = (part[0], "vdd", "vdd", "vdd", part[4] / PMOS_ROW.count("XMPA"), part[5], part[6], "vdd")
+
+netlist.check()
 
 # layers and routing grid
 
@@ -122,10 +156,6 @@ def pcell(name, **params):
 
 def snap(value):
     return round(value / 0.005) * 0.005
-
-
-def um(value):
-    return f"{round(value, 3):g}u"
 
 
 # devices: a cell, its extent and its pins (net, x, y, side, on metal2), all relative to its origin
@@ -301,13 +331,14 @@ def dummies(row, make, count, gap):
 # npn array, common centroid, one dummy ring
 
 npn_rows = []
-columns, lines = 3 * 4 + 2, 3 * 2 + 2
+columns, lines = len(SITES[0]) * SITE[0] + 2, len(SITES) * SITE[1] + 2
 for line in range(lines):
     row = Row(inner_tracks=(1.9, 2.7, 3.5))
     for column in range(columns):
         inside = 0 < line < lines - 1 and 0 < column < columns - 1
-        site = ((column - 1) // 4, (line - 1) // 2)
-        node = ("va" if site == (1, 1) else "ne") if inside else "vss"
+        node = "vss"
+        if inside:
+            node = SITE_NODES[SITES[(line - 1) // SITE[1]][(column - 1) // SITE[0]]][0]
         row.add(npn(node), x=column * 6.7)
     npn_rows.append(row)
 
@@ -348,12 +379,12 @@ rppd_row = Row()
 units, ends = composite(["R1", "R2A", "R2B", "R3"], rppd=True)
 dummies(rppd_row, rppd_unit, 2, 0.5)
 string(rppd_row, interleave(units), units, ends, rppd_unit, 0.5, "p")
-ladder_units = {f"L{bit}": count for bit, (_, _, count) in zip(range(4, -1, -1), LADDER)}
-ladder_ends = {f"L{bit}": (top_net, bottom) for bit, (top_net, bottom, _) in zip(range(4, -1, -1), LADDER)}
+ladder_units = {name: count for name, (_, _, count) in LADDER.items()}
+ladder_ends = {name: (top_net, bottom) for name, (top_net, bottom, _) in LADDER.items()}
 sequence = [name for name, count in ladder_units.items() for _ in range(count)]
 string(rppd_row, sequence, ladder_units, ladder_ends, rppd_unit, 0.5, "s")
-for _ in range(HALF_UNITS):
-    rppd_row.add(rppd_unit("half", "nh", "vss"), 0.5)
+for _ in range(HALF[0]):
+    rppd_row.add(rppd_unit("half", *HALF[1:]), 0.5)
 dummies(rppd_row, rppd_unit, 2, 0.5)
 
 # transistor rows, with well and substrate ties every few devices
@@ -364,9 +395,11 @@ def mos_row(names, kind):
     parts = {name: names.count(name) for name in names}
     since_tap = 0.0
     for name in names:
-        model, drain, gate, source, w, l, fingers = MIRROR_DUMMY if name == "dummy" else MOS[name]
+        model, drain, gate, source, w, l, fingers, bulk = MIRROR_DUMMY if name == "dummy" else MOS[name]
+        if (model, bulk) != (kind, "vdd" if kind == "pmos" else "vss"):
+            raise RuntimeError(f"{name} is a {model} with its bulk on {bulk}, in the {kind} row")
         w = w / parts[name] if name != "dummy" else w
-        device = mos(model, drain, gate, source, w, l, fingers, "vdd" if kind == "pmos" else "vss")
+        device = mos(model, drain, gate, source, w, l, fingers, bulk)
         if since_tap + device.extent.width() > 15:
             row.add(tap("ntap1" if kind == "pmos" else "ptap1", "vdd" if kind == "pmos" else "vss"))
             since_tap = 0.0

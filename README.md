@@ -87,7 +87,7 @@ The project needs ngspice (45), Icarus Verilog (13), Yosys, KLayout (with its Py
 | Path | Content |
 |---|---|
 | `netlist/` | one hand-written subcircuit a block, except `sorva_core.spice`, `sorva_ladder.spice` and `sorva_logic_leakage.spice`, which are written by the scripts beside them |
-| `layout/` | the KLayout script that draws the core (`sorva_bgr.py`), the project's own measure of two kit rules (`rules.py`), and the step that turns the extraction into the simulated netlist (`extracted.py`) |
+| `layout/` | the KLayout script that draws the core (`sorva_bgr.py`), the reader that gives it every device size, count and net of the schematic (`netlist.py`), the project's own measure of two kit rules (`rules.py`), and the step that turns the extraction into the simulated netlist (`extracted.py`) |
 | `rtl/` | trim logic in SystemVerilog and its d_cosim wrapper |
 | `sizing/` | robust geometric-programming sizing of the amplifier and mirrors, and its result |
 | `model/` | the chip-level model of VREF and the comparator decision in SystemVerilog (`sorva_model.sv`) |
