@@ -4,7 +4,7 @@ LAYOUT_CONFIG := signoff/sorva_bgr.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout gds trim test unit signoff sizing ladder core budget leakage plots crossings flow clean
+.PHONY: all rtl layout gds trim test unit signoff sizing ladder core pd_cycling budget leakage plots crossings flow clean
 
 all: layout trim
 
@@ -51,6 +51,9 @@ ladder:
 
 core:
 	python3 netlist/sorva_core.py
+
+pd_cycling:
+	python3 benches/pd_cycling.py
 
 # untrimmed VREF sigma term by term, from one-point sensitivities at the typical corner
 budget:

@@ -48,3 +48,26 @@ def test_leakage_script_writes_the_committed_netlist(tmp_path):
     assert done.returncode == 0, done.stderr
     written = (tmp_path / "netlist" / "sorva_logic_leakage.spice").read_text()
     assert written == (ROOT / "netlist" / "sorva_logic_leakage.spice").read_text()
+
+
+def test_pd_cycling_text_is_the_committed_deck():
+    cycling = load(ROOT / "benches" / "pd_cycling.py")
+
+    assert cycling.deck() == (ROOT / "benches" / "pd_cycling.spice").read_text()
+
+
+def test_pd_cycling_pulses_cover_the_planned_times():
+    cycling = load(ROOT / "benches" / "pd_cycling.py")
+    pairs = cycling.pulses()
+    off = [off for off, _ in pairs]
+    on = [on for _, on in pairs[:-1]]
+
+    assert len(pairs) == 10
+    assert all(1000 <= time <= 5000000 for time in off)
+    assert all(5000 <= time <= 200000 for time in on)
+    assert sum(time >= 100000 for time in on) >= 3
+    assert pairs[-1][1] >= 200000
+
+    # the shortest and the longest pulse are each followed by a judged release
+    assert dict(pairs[:-1]).get(1000, 0) >= 100000
+    assert dict(pairs[:-1]).get(5000000, 0) >= 100000

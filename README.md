@@ -77,6 +77,7 @@ The project needs ngspice (45), Icarus Verilog (13), Yosys, KLayout (with its Py
 | `make test` | what CI runs: the unit tests, then `signoff run` on `signoff/sorva.toml` and on `signoff/sorva_bgr.toml` |
 | `make sizing` | reruns the robust sizing flow and rewrites `sizing/result.json` |
 | `make core`, `make ladder`, `make leakage` | regenerate the core and ladder netlists and the logic's leakage estimate |
+| `make pd_cycling` | regenerates the power-down cycling deck from its fixed seed |
 | `make budget` | rewrites `doc/budget.md`, the untrimmed VREF sigma term by term from one-point sensitivities |
 | `make plots` | redraws the datasheet plots and the picture of the drawn core in `doc/` |
 | `make crossings` | runs each block's shortest bench at the crossings of the corners, two at a time, and rewrites `doc/crossings.md` |
@@ -91,7 +92,7 @@ The project needs ngspice (45), Icarus Verilog (13), Yosys, KLayout (with its Py
 | `rtl/` | trim logic in SystemVerilog and its d_cosim wrapper |
 | `sizing/` | robust geometric-programming sizing of the amplifier and mirrors, and its result |
 | `model/` | the chip-level model of VREF and the comparator decision in SystemVerilog (`sorva_model.sv`) |
-| `benches/` | ngspice decks, the command benches `tc.py` and `model.py` (with the model's Icarus top `model_chip.sv`), and the Icarus testbenches of the trim logic (`fsm_tb.sv`, `fsm_reset_tb.sv`) with their runner `logic.py` |
+| `benches/` | ngspice decks (`pd_cycling.spice` is written by `pd_cycling.py` beside it), the command benches `tc.py` and `model.py` (with the model's Icarus top `model_chip.sv`), and the Icarus testbenches of the trim logic (`fsm_tb.sv`, `fsm_reset_tb.sv`) with their runner `logic.py` |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and timing script for the trim logic, and `run.py`, which runs it and prints its figures |
 | `signoff/` | the sign-off configurations (`sorva.toml` for the whole macro, `sorva_bgr.toml` for the drawn core alone), the locked limits copied unchanged, and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
