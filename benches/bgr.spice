@@ -16,13 +16,14 @@ Rb0 0 b0 1k
 Rshift 0 shift 1k
 
 * the level above joins the amplifier output to the mirror gates
-Xbgr vdd 0 loop loop va vref pd b0 b1 b2 b3 b4 shift sorva_bgr
+Xbgr vdd 0 loop loop va vref pd b0 b1 b2 b3 b4 shift kick sorva_bgr
 Cload vref 0 2p
 
-* start-up kick in place of the start-up leg: an nmos pulls the mirror gates down for 5 us after the ramp
-Vkick kick 0 pwl(0 0 11u 0 11.1u {vdd} 16u {vdd} 16.1u 0)
-Rkick kick gate 1k
-XMkick loop gate 0 0 sg13_lv_nmos w=1u l=1u ng=1
+* start-up kick in place of the start-up leg: the leg's weak pull-down on the mirror gates for
+* 40 us after the ramp, with the amplifier's start pin raised as the leg raises it
+Vkick kicksource 0 pwl(0 0 11u 0 11.1u {vdd} 51u {vdd} 51.1u 0)
+Rkick kicksource kick 1k
+XMkick loop kick 0 0 sg13_lv_nmos w=0.15u l=50u ng=1
 
 .control
 save v(vref)

@@ -18,8 +18,8 @@ Rshift 0 shift 1k
 Vprobe pg ea_out dc 0 ac {1 - sw}
 Iprobe 0 ea_out dc 0 ac {sw}
 
-Xbgr vdd 0 ea_out pg va vref pd b0 b1 b2 b3 b4 shift sorva_bgr
-Xstartup vdd 0 pg va pd ready sorva_startup
+Xbgr vdd 0 ea_out pg va vref pd b0 b1 b2 b3 b4 shift start sorva_bgr
+Xstartup vdd 0 pg va pd ready start sorva_startup
 Cload vref 0 2p
 
 .control

@@ -35,8 +35,8 @@ Rb2 high c2 1k
 Rb3 high c3 1k
 Rb4 0 c4 1k
 Rshift 0 sh 1k
-Xbgr vdd 0 pg pg va vref pd c0 c1 c2 c3 c4 sh sorva_bgr
-Xstartup vdd 0 pg va pd ready sorva_startup
+Xbgr vdd 0 pg pg va vref pd c0 c1 c2 c3 c4 sh start sorva_bgr
+Xstartup vdd 0 pg va pd ready start sorva_startup
 Cload vref 0 2p
 
 .control
@@ -61,10 +61,10 @@ RESISTORS = """Sorva model resistors from the drawn core
 Vsupply vdd 0 {{vdd}}
 Vpd pdh 0 {{vdd}}
 Rpd pdh pd 1k
-Xcode0 vdd 0 g0 g0 va0 r0 pd 0 0 0 0 0 0 sorva_bgr
-Xcode31 vdd 0 g31 g31 va31 r31 pd vdd vdd vdd vdd vdd 0 sorva_bgr
-Xshort vdd 0 gs gs vas rs pd 0 0 0 0 0 vdd sorva_bgr
-Xcentre vdd 0 gc gc vac rc pd 0 vdd vdd vdd 0 0 sorva_bgr
+Xcode0 vdd 0 g0 g0 va0 r0 pd 0 0 0 0 0 0 0 sorva_bgr
+Xcode31 vdd 0 g31 g31 va31 r31 pd vdd vdd vdd vdd vdd 0 0 sorva_bgr
+Xshort vdd 0 gs gs vas rs pd 0 0 0 0 0 vdd 0 sorva_bgr
+Xcentre vdd 0 gc gc vac rc pd 0 vdd vdd vdd 0 0 0 sorva_bgr
 I0 0 r0 {current}
 I31 0 r31 {current}
 Is 0 rs {current}

@@ -13,8 +13,8 @@ Rb1 0 b1 1k
 Rb0 0 b0 1k
 Rshift 0 shift 1k
 
-Xbgr vdd 0 pg pg va vref pd b0 b1 b2 b3 b4 shift sorva_bgr
-Xstartup vdd 0 pg va pd ready sorva_startup
+Xbgr vdd 0 pg pg va vref pd b0 b1 b2 b3 b4 shift start sorva_bgr
+Xstartup vdd 0 pg va pd ready start sorva_startup
 Cload vref 0 2p
 
 .control

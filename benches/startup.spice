@@ -10,17 +10,18 @@ Rsupply supply vdd 10
 Vpd pdsource 0 pwl(0 0 150u 0 150.1u {vdd} 170u {vdd} 170.1u 0)
 Rpd pdsource pd 1k
 
-* centre code 16 on the fuse pins, following the supply
+* design-centre code 14 on the fuse pins, following the supply: a typical part is trimmed to it,
+* so it is the code that the part starts with at every power-up in the field
 Vhigh high 0 pwl(0 0 1u 0 11u {vdd})
-Rb4 high b4 1k
-Rb3 0 b3 1k
-Rb2 0 b2 1k
-Rb1 0 b1 1k
+Rb4 0 b4 1k
+Rb3 high b3 1k
+Rb2 high b2 1k
+Rb1 high b1 1k
 Rb0 0 b0 1k
 Rshift 0 shift 1k
 
-Xbgr vdd 0 pg pg va vref pd b0 b1 b2 b3 b4 shift sorva_bgr
-Xstartup vdd 0 pg va pd ready sorva_startup
+Xbgr vdd 0 pg pg va vref pd b0 b1 b2 b3 b4 shift start sorva_bgr
+Xstartup vdd 0 pg va pd ready start sorva_startup
 Cload vref 0 2p
 
 .control

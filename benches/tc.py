@@ -28,8 +28,8 @@ Rb2 s2 b2 1k
 Rb3 s3 b3 1k
 Rb4 s4 b4 1k
 Rshift sh shift 1k
-Xbgr vdd 0 pg pg va vref pd b0 b1 b2 b3 b4 shift sorva_bgr
-Xstartup vdd 0 pg va pd ready sorva_startup
+Xbgr vdd 0 pg pg va vref pd b0 b1 b2 b3 b4 shift start sorva_bgr
+Xstartup vdd 0 pg va pd ready start sorva_startup
 Cload vref 0 2p
 
 .control

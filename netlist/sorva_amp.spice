@@ -1,4 +1,4 @@
-.subckt sorva_amp vdd vss inp inn out pg pd
+.subckt sorva_amp vdd vss inp inn out pg pd start
 
 * sizes from the robust sizing result; a test holds them to it
 
@@ -44,14 +44,23 @@ XM11 nb pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 XM19 pdb pd vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
 XM20 pdb pd vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 
-* second stage parked while the bias is absent
-* after a supply ramp the bias low-pass still sits near vdd, and a free x follows pg down through
-* the miller capacitor while the start-up leg pulls, so the second stage would throw pg back up
-* on release; x is held at vdd until the bias copy outweighs the 20 nA keeper
-XM12 x parkb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
-XM13 park nb vss vss sg13_lv_nmos w=0.5u l=20u ng=1
-XM14 park vss vdd vdd sg13_lv_pmos w=0.15u l=80u ng=1
-XM15 parkb park vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-XM16 parkb park vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+* start-up, while the start-up leg pulls pg
+* the bias low-pass is bypassed, so the bias follows pg and the amplifier is biased before release
+XM21 pg start pgf vss sg13_lv_nmos w=0.5u l=1u ng=1
+
+* x is held through 240 kOhm to a replica of the second stage at half width and the same current
+* density, so it starts from its working level and nothing steps onto pg through the miller
+* capacitor at release; the first stage can pull x about 100 mV off the replica, enough for the
+* second stage to hold the core against the leg's weak pull, while in the core's dead band, where
+* va and vb are equal, the hold keeps the second stage at its bias and the pull wins
+XM22 x startb hold vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+XR4 hold xr vss rhigh w=0.5u l=74u
+XM23 xr xr vdd vdd sg13_lv_pmos w=10.2u l=4.4u ng=1
+XM24 xr nb rs vss sg13_lv_nmos w=0.25u l=20u ng=1
+XM25 rs start vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* start inverter, minimum width, no static current
+XM26 startb start vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+XM27 startb start vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 
 .ends sorva_amp

@@ -1,4 +1,4 @@
-.subckt sorva_startup vdd vss pg va pd ready
+.subckt sorva_startup vdd vss pg va pd ready start
 
 * detector, eight npn13G2 at the current density of q1, so it sinks the q1 current
 * self-heating is off in every npn13G2 here: at 0.1 uA it is under 1 mK, and the thermal node
@@ -42,10 +42,11 @@ XMS2P start pd n2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XMS1N start ready vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMS2N start pd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 
-* pull-down on pg, strong enough to overpower the second stage at full drive
-* a current-limited pull-down (0.15 um by 5 um) left a dc state with the leg on and the core at
-* a quarter of its current, which the temperature sweeps and the untrimmed samples fell into
-XMPU pg start vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* pull-down on pg, 0.24 to 0.48 uA over the corners
+* it only has to outweigh the second stage held at its bias by the amplifier's start-up hold, and
+* a weak pull lets pg fall slowly, so the amplifier holds the core at its final current before
+* release instead of meeting it from twice that current
+XMPU pg start vss vss sg13_lv_nmos w=0.15u l=50u ng=1
 
 * wire load, estimated from the floorplan
 XCWDET det vss cparasitic c=5f

@@ -31,6 +31,8 @@ RHIGH_UNIT_L = 35.0
 RHIGH_SLOW = 1700.0 / 1360.0
 LEG_SIGMA = 2.0 / 600.0
 LOAD = 600.0
+# start-up hold of x to the replica, in MOhm
+HOLD = 0.24
 MARGIN = 0.05
 JUNCTION = 1.0
 
@@ -41,7 +43,7 @@ MIM_AREA, MIM_EDGE = 1.5, 0.04
 
 # estimated wire loads in fF, from route length at about 0.1 fF/um
 WIRES = {"x": 10.0, "y": 5.0, "tail": 5.0, "nb": 10.0, "pgf": 5.0, "sb": 2.0, "se": 2.0, "cz": 3.0,
-         "park": 2.0, "parkb": 2.0, "pgs": 2.0, "pdb": 2.0}
+         "hold": 2.0, "xr": 2.0, "pgs": 2.0, "pdb": 2.0}
 
 # device -> polarity, width, length and current variables (current as a monomial of variables)
 DEVICES = {
@@ -260,15 +262,15 @@ def drawn(values):
         "XM9": mos(p, values["w_mirror"] * i_bias / LEG_CURRENT, values["l_mirror"]),
         "XM10": mos(p, 1.0, 0.13),
         "XM11": mos(n, 0.5, 0.5),
-        "XM12": mos(p, 0.5, 0.5),
         "XM17": mos(p, 1.0, 2.0),
         "XM18": mos(n, 1.0, 2.0),
         "XM19": mos(p, 0.15, 1.0),
         "XM20": mos(n, 0.15, 1.0),
-        "XM13": mos(n, 0.5, 20.0),
-        "XM14": mos(p, 0.15, 80.0),
-        "XM15": mos(p, 0.15, 2.0),
-        "XM16": mos(n, 0.15, 2.0),
+        "XM21": mos(n, 0.5, 1.0),
+        "XM22": mos(p, 0.5, 0.5),
+        "XM25": mos(n, 0.5, 0.5),
+        "XM26": mos(p, 0.15, 1.0),
+        "XM27": mos(n, 0.15, 1.0),
         "XR1": {"model": "rhigh", "w": RHIGH_W, "l": round(rhigh_length(DEGENERATION / i_bias), 1)},
         "XR2": {"model": "rhigh", "w": RHIGH_W, "l": round(rhigh_length(values["r_filter"]), 1)},
         "XR3": {"model": "rppd", "w": RPPD_W, "l": round(rppd_length(values["r_zero"]), 1)},
@@ -276,7 +278,11 @@ def drawn(values):
                 "l": round(mim_side(values["c_miller"]), 1)},
         "XC2": {"model": "cap_cmim", "w": round(mim_side(values["c_filter"]), 1),
                 "l": round(mim_side(values["c_filter"]), 1)},
+        "XR4": {"model": "rhigh", "w": RHIGH_W, "l": round(rhigh_length(HOLD), 1)},
     }
+    # start-up replica of the second stage, half width at the same current density
+    for name, stage in (("XM23", "XM6"), ("XM24", "XM7")):
+        devices[name] = dict(devices[stage], w=round(devices[stage]["w"] / 2, 2))
     mirror = {
         "XM": mos(p, values["w_mirror"], values["l_mirror"]),
         "XR": {"model": "rhigh", "w": DEGENERATION_W, "l": RHIGH_UNIT_L,
@@ -294,7 +300,7 @@ def netlist(devices):
     """Generated copy of the amplifier for the oracle; same topology and names as netlist/sorva_amp.spice."""
     d = {name: _size(entry) for name, entry in devices.items()}
     lines = [
-        ".subckt sorva_amp vdd vss inp inn out pg pd",
+        ".subckt sorva_amp vdd vss inp inn out pg pd start",
         f"XM1 x inp tail vss sg13_lv_nmos {d['XM1']}",
         f"XM2 y inn tail vss sg13_lv_nmos {d['XM2']}",
         f"XM3 x y vdd vdd sg13_lv_pmos {d['XM3']}",
@@ -315,11 +321,14 @@ def netlist(devices):
         f"XM9 nb pgf sb vdd sg13_lv_pmos {d['XM9']}",
         f"XM8 nb nb vss vss sg13_lv_nmos {d['XM8']}",
         f"XM11 nb pd vss vss sg13_lv_nmos {d['XM11']}",
-        f"XM12 x parkb vdd vdd sg13_lv_pmos {d['XM12']}",
-        f"XM13 park nb vss vss sg13_lv_nmos {d['XM13']}",
-        f"XM14 park vss vdd vdd sg13_lv_pmos {d['XM14']}",
-        f"XM15 parkb park vdd vdd sg13_lv_pmos {d['XM15']}",
-        f"XM16 parkb park vss vss sg13_lv_nmos {d['XM16']}",
+        f"XM21 pg start pgf vss sg13_lv_nmos {d['XM21']}",
+        f"XM22 x startb hold vdd sg13_lv_pmos {d['XM22']}",
+        f"XR4 hold xr vss rhigh {d['XR4']}",
+        f"XM23 xr xr vdd vdd sg13_lv_pmos {d['XM23']}",
+        f"XM24 xr nb rs vss sg13_lv_nmos {d['XM24']}",
+        f"XM25 rs start vss vss sg13_lv_nmos {d['XM25']}",
+        f"XM26 startb start vdd vdd sg13_lv_pmos {d['XM26']}",
+        f"XM27 startb start vss vss sg13_lv_nmos {d['XM27']}",
     ]
     lines += [f"XCw_{net} {net} vss cparasitic c={c:g}f" for net, c in WIRES.items()]
     lines.append(".ends sorva_amp")

@@ -273,6 +273,30 @@ def execute(args):
     return run, best, history, global_report, nominal_first, robust_first
 
 
+def recheck(args):
+    """The recorded design values, drawn on the current netlist and judged again by the oracle."""
+    previous = json.loads(Path(args.result).read_text())
+    run = Run(args.build, args.iterations, args.oracle_limit, args.simulation_limit)
+    run.build.mkdir(parents=True, exist_ok=True)
+    result = run.check("recorded", previous["design_values"], previous["targets"])
+    if not result["feasible"]:
+        raise SimulationError(f"the recorded sizing fails {' '.join(result['failed'])} on the current netlist")
+    measured = result["measured"]
+    document = dict(previous)
+    document.update({
+        "amplifier": result["devices"],
+        "wire_loads_ff": dict(amp.WIRES),
+        "currents_ua": {
+            "total": measured.get("idd"), "tail": measured.get("i_tail"), "stage": measured.get("i_stage"),
+            "bias": measured.get("i_bias"),
+        },
+        "oracle": {"feasible": result["feasible"], "checks": result["checks"]},
+        "recheck": "the search's design values redrawn on the current netlist by `python3 -m sizing --recheck` "
+                   "and judged again by the oracle; the search history below is the recorded one",
+    })
+    return document
+
+
 def write_case(tables, path):
     arrays = as_arrays(tables["n", "tt"])
     table = [row for row in tables["n", "tt"] if 0.01 <= row[5] <= 3.0 and row[3] > 0.02]
@@ -330,7 +354,19 @@ def main(argv=None):
     parser.add_argument("--iterations", type=int, default=12)
     parser.add_argument("--oracle-limit", type=int, default=48)
     parser.add_argument("--simulation-limit", type=int, default=300)
+    parser.add_argument("--recheck", action="store_true",
+                        help="judge the recorded design values on the current netlist instead of searching")
     args = parser.parse_args(argv)
+    if args.recheck:
+        try:
+            document = recheck(args)
+        except (SimulationError, ValueError) as error:
+            print(f"sizing: {error}", file=sys.stderr)
+            return 1
+        Path(args.result).write_text(json.dumps(document, indent=1, default=_plain) + "\n")
+        print(f"sizing: recorded sizing passes the oracle at {document['currents_ua']['total']:.3f} uA, "
+              f"result in {args.result}")
+        return 0
     try:
         run, best, history, global_report, nominal_first, robust_first = execute(args)
     except (SweepError, SimulationError, ValueError) as error:

@@ -46,7 +46,7 @@ def _bench(corner, mirror):
         "eip ip0 cm svf 0 1",
         "vac inp ip0 dc 0 ac 1",
         "vinn inn cm 0",
-        "x1 vdd 0 inp inn out pg pd sorva_amp",
+        "x1 vdd 0 inp inn out pg pd 0 sorva_amp",
         f"cload out 0 {amp.LOAD}f",
     ]
 
