@@ -27,8 +27,10 @@ XMREF nref pg sref vdd sg13_lv_pmos w=0.36u l=3.5u ng=1
 XRREF vdd sref vss rhigh w=0.5u l=491u
 XMHY det ready nref vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 
-* keeper, 90 to 230 nA over the corners, defines det while the core carries no current
-XMKP det vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1
+* keeper, 20 to 50 nA over the corners, defines det while the core carries no current
+* weak, so that q1 outweighs it four times at the final point in the coldest crossing, where a
+* keeper of 210 nA left det halfway and the leg cycling on one mismatch sample
+XMKP det vss vdd vdd sg13_lv_pmos w=0.15u l=160u ng=1
 
 * ready = nor(det, pd), long devices to limit the crossover current on the slow det edge
 XMN1P n1 det vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
