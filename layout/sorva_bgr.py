@@ -27,7 +27,7 @@ CAP_NAMES = ["XC1", "XC2"]
 
 # a name listed n times in a row is drawn as n parallel parts
 PMOS_ROW = ["dummy", "XMPA", "XMPB", "XMPC", "XMPC", "XMPB", "XMPA", "dummy", "XMPD", "XMIP",
-            "XM3", "XM4", "XM6", "XM9", "XM10", "XM22", "XM23", "XM26", "XM17", "XM19",
+            "XM3", "XM4", "XM6", "XM9", "XM10", "XM22", "XM23", "XM28", "XM26", "XM17", "XM19",
             "XMIP4", "XMIP3", "XMIP2", "XMIP1", "XMIP0"]
 NMOS_ROW = ["XM1", "XM2", "XM2", "XM1", "XM5", "XM7", "XM8", "XM24", "XM11", "XM25", "XM18", "XM20", "XM21", "XM27", "XMIN",
             "XMS4", "XMS3", "XMS2", "XMS1", "XMS0", "XMSH", "XMIN4", "XMIN3", "XMIN2", "XMIN1", "XMIN0"]

@@ -56,8 +56,11 @@ XM21 pg start pgf vss sg13_lv_nmos w=0.5u l=1u ng=1
 XM22 x startb hold vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 XR4 hold xr vss rhigh w=0.5u l=74u
 XM23 xr xr vdd vdd sg13_lv_pmos w=10.2u l=4.4u ng=1
-XM24 xr nb rs vss sg13_lv_nmos w=0.25u l=20u ng=1
-XM25 rs start vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+XM25 xr start rs vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+XM24 rs nb vss vss sg13_lv_nmos w=0.25u l=20u ng=1
+
+* replica off after release, held at vdd so that no node of it floats
+XM28 xr start vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
 
 * start inverter, minimum width, no static current
 XM26 startb start vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1

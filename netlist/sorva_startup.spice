@@ -32,6 +32,16 @@ XMHY det ready nref vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 * keeper of 210 nA left det halfway and the leg cycling on one mismatch sample
 XMKP det vss vdd vdd sg13_lv_pmos w=0.15u l=160u ng=1
 
+* det held high in power-down, so that the leg pulls again after a short pulse
+* without it the cascode's gate pulled det 0.35 V below vss as va fell, the keeper took over
+* 10 us to bring it back, and the core restarted on the amplifier alone with a 10 % overshoot
+XMRP pdb pd vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMRN pdb pd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMRS det pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+
+* det follows the supply up, so ready stays low from power-up until the leg releases
+XCDET det vdd cap_cmim w=10u l=10u
+
 * ready = nor(det, pd), long devices to limit the crossover current on the slow det edge
 XMN1P n1 det vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
 XMN2P ready pd n1 vdd sg13_lv_pmos w=0.3u l=2u ng=1
