@@ -129,3 +129,44 @@ With the decks apart the model still missed by 0.90 mV at tt. Two terms were abs
 ## R2 read 1 % low in power-down
 
 The model's R2 came out with a first-order coefficient of -2340 ppm/C and a second-order one of 5.2e-6, where its 41 rhigh and 41 rppd units give about -2117 ppm/C, and R2 over R3 was not monotonic in temperature (1.813, 1.805 and 1.818 at 0, 42.5 and 85 C). In the power-down deck the dummy ends of the strings and the amplifier's inner nodes float, the operating point went through gmin stepping, and at 42.5 and 85 C about 1 % more current flowed into the forced va than R2 takes. With every node shunted by 10 TOhm, R2 reads 1.16625, 1.06601 and 0.97354 MOhm, -2118 ppm/C, while the output resistor moves by under 0.01 %. The resistors deck now sets the shunt, and the largest difference of the model is 0.10 mV at tt, with its box TC 2.2 ppm/C against 1.8 ppm/C for the transistors.
+
+## VREF overshoot at start-up, repaired in the sequence
+
+The eight attempts above changed sizes and the park, and the peaks stayed at 33 to 64 %. The cause is the order of events. The amplifier's bias is a low-pass copy of pg, so it is absent while the leg pulls, the second stage is parked at VDD, and after release x falls about 0.35 V to its working level and drags pg down through the Miller capacitor. The options weighed first, each with the reasoning from one tt waveform:
+
+| Option | Reasoning at one point | Taken |
+|---|---|---|
+| Bias low-pass bypassed while the leg pulls (attempt 6) | The bias then follows pg, so the amplifier is biased at release. But x is free: in power-down and during the pull it follows pg down through the Miller capacitor, and the first stage winds it toward VSS against the leg. At release the second stage at full drive throws pg to VDD, the core collapses and the leg pulls again. This windup is the relaxation seen after PD at cross_fast. | yes, with the hold |
+| x held near its working level instead of the rail | The step of x at release (0.35 V at tt, 0.27 V on pg) disappears if x already sits at the level where the second stage carries the sink's current. Holding x also stops the windup of the bypass. | yes |
+| The Miller capacitor's charge kept through power-down | Helps only after PD. After a supply ramp there is no charge to keep, and the ramp gives the largest peaks. | no |
+| ready gated on the amplifier's bias reaching a fraction of its final value | It delays the release, and while the leg still holds pg near VSS the core current keeps rising with VDD, so the peak during the pull grows. | no |
+| An amplifier bias at zero core current | With no core current va and vb sit at 0 V, below the input pair's range, so the amplifier still cannot act, and at low current va and vb are equal through R2A and R2B, where the offset decides. The leg stays necessary and the windup stays. | no |
+
+Attempts of the new sequence, in the sign-off benches at tt and then the five corners and the start-up crossings, schematic before extracted:
+
+1. Bypass (nmos gated by the leg's start) and x held hard at a replica of the second stage (half width, same current density) while start is high, with the strong pull-down. Every peak after PD was 0 %, after the ramp at most 5.4 % at cross_fast, but 9.4 to 14.1 % on the samples at fast, 0 C. With x held nothing opposes the strong pull, so pg sits at 0 V during the ramp and the core current follows VDD until the detectors release. At 0 C Q1 carries a small share of the leg, so the release came at 95 to 98 % of the final current (measured on a 400 us ramp), and ready lagged the slow fall of det by about 1 us.
+2. Twelve detectors in place of eight. The release at fast, 0 C only moved from 98 to 95 % of the final current. At 0 C Q1 conducts only near the final point because R2A takes most of the leg, so no detector ratio releases much earlier there, and an earlier release would fall into the dead band where va equals vb. Peaks 4.6 to 8.4 % at fast, 0 C, too little margin. Dropped.
+3. x held through 240 kOhm instead of hard, so the amplifier can hold the core at its final current against the pull, with the pull-down at 0.15 by 5 um (2.4 to 5.1 uA). Peaks fell below 1 %, but 3 of 60 sample runs at 0 C stopped in the solver. The amplifier held the core against a few uA of pull, and at release that current, now unopposed, stepped pg up 0.2 V in 50 ns. The core collapsed, ready fell and the leg pulled again.
+4. The soft hold of attempt 3 with the pull-down at 0.15 by 50 um (0.24 to 0.48 uA). The pull now only has to outweigh the second stage held at its bias, the amplifier holds the core near its final current before release, and the step at release is a tenth as large. Every peak row is met on the samples at the corners and the crossings, and no run stops. This is the fix taken.
+
+The bypass alone is not what removes the peak: with it left out the peaks stay under 1.1 %, but settling to 0.1 mV at slow grows from 75 to 93 us, close to the datasheet's 100 us wait before TRIM_MODE, so it is kept. The hold returned to VDD instead of to the replica brings back 13 to 40 % at the five corners, and is the planted fault startup_hold_to_vdd for the row startup_peak.
+
+The first runs of the new sequence at every start-up crossing, not only those of the rows, found one more failure. At cross_fast, 0 C, 1.32 V one mismatch sample never settled: after release det stayed halfway, ready and start toggled every 2 us, and VREF sat 10 % high. The keeper (0.15 by 40 um, 210 nA there) was as strong as Q1's current at the final point, which is smallest with fast transistors at 0 C. The keeper is now 0.15 by 160 um (20 to 50 nA over the corners and supplies), and every sample at the four start-up crossings of tt, slow, fast and cross_fast settles.
+
+## First CI run of the new sequence
+
+The first full run on a clean clone missed three rows, each on a cause that the single-bench runs had not reached.
+
+- tc_box at cross_fast read 4972 ppm/C. The sweep's first point at 0 C was solved afresh: gmin and source stepping failed, the transient fallback ended at VREF 0.845 V, and the next points crept back to the right branch by 15 C. The solver reported singular nodes inside the hold resistor and at the replica, which after release were held only by a diode at zero current and by two off transistors. The replica is now held at VDD through a pmos while start is low, with its switch on the drain side, so no node of it floats. The same sweep then gives 19.0 ppm/C.
+- startup_pd_cycling_peak at slow read 10.04 %, after a 10 us pulse. In power-down va falls and the start-up cascode's gate pulled det 0.35 V below VSS. The weak keeper needed over 10 us to bring det back, so after a short pulse ready rose at once, the leg never pulled, and the core restarted on the amplifier alone, with x free. det is now held high in power-down by a pmos, so every release goes through the leg. The peak at slow is 0.39 %. The same weak keeper let ready rise with VDD for the first 7 us of a 10 us ramp, before det had charged. A 150 fF capacitor from det to VDD now carries det up with the supply, and ready stays low until the leg releases.
+- untrimmed_sigma_budget had one sample (25) without an operating point. With the replica held it converges at 598.3 mV.
+
+The 1 ms ramp then stopped in the solver at tt and slow with 1 us steps, at the slow edge of ready. The ramp bench now takes steps of at most 200 ns, 22 s of CPU for the 1 ms ramp.
+
+## Power-down cycling stopped in the solver
+
+The PD cycling bench, ten pulses over 10.6 ms, first ran with the trapezoidal rule and steps up to 20 us, because gear with those steps stopped in a core npn13G2. On the new sequence the trapezoidal run stopped at tt as well, once 9 us after the release that follows 5 ms of PD, on the slow edge of ready, and once during the ramp in an rppd of the ladder. With gear and steps of at most 2 us both tt runs finish, and the peak and the settling agree within 0.2 percentage points and 2 us with a trapezoidal run at the same steps. The bench uses gear with 2 us steps, at about 70 s of CPU a corner on the extracted core.
+
+## Sizing flow did not reproduce its recorded search
+
+After the amplifier's start-up devices changed, `python3 -m sizing` found no robust point in 12 iterations. The committed flow, run unchanged on this machine, also finds none: its first 12 oracle calls repeat the recorded ones to the last digit, and the thirteenth (iteration 4) comes out at 1.499 uA against the recorded 1.422 uA, from where the search takes another path. Python's hash seed does not change this (four seeds give the same path), and the oracle's simulations agree, so the difference lies in the solver library the geometric programs run on. The start-up devices are off in every oracle bench, so the recorded design values still hold. `python3 -m sizing --recheck` draws them on the current netlist and judges them again in the oracle against the recorded targets: every check passes (phase margin 68.95 degrees against 68.68, offset sigma 0.393 mV), and the amplifier draws 1.748 uA, 0.07 uA less than with the park. The search history in the result is the recorded one.
