@@ -150,11 +150,11 @@ def run_layout(tmp_path, edit):
 
 
 def test_a_new_amplifier_device_stops_the_drawing(tmp_path):
-    extra = "XM28 x nb vss vss sg13_lv_nmos w=1u l=1u ng=1\n.ends sorva_amp"
+    extra = "XMSPARE x nb vss vss sg13_lv_nmos w=1u l=1u ng=1\n.ends sorva_amp"
     result = run_layout(tmp_path, lambda text: text.replace(".ends sorva_amp", extra))
 
     assert result.returncode != 0
-    assert "not placed: XM28" in result.stdout + result.stderr
+    assert "not placed: XMSPARE" in result.stdout + result.stderr
     assert not (tmp_path / "build").exists()
 
 

@@ -170,3 +170,7 @@ The PD cycling bench, ten pulses over 10.6 ms, first ran with the trapezoidal ru
 ## Sizing flow did not reproduce its recorded search
 
 After the amplifier's start-up devices changed, `python3 -m sizing` found no robust point in 12 iterations. The committed flow, run unchanged on this machine, also finds none: its first 12 oracle calls repeat the recorded ones to the last digit, and the thirteenth (iteration 4) comes out at 1.499 uA against the recorded 1.422 uA, from where the search takes another path. Python's hash seed does not change this (four seeds give the same path), and the oracle's simulations agree, so the difference lies in the solver library the geometric programs run on. The start-up devices are off in every oracle bench, so the recorded design values still hold. `python3 -m sizing --recheck` draws them on the current netlist and judges them again in the oracle against the recorded targets: every check passes (phase margin 68.95 degrees against 68.68, offset sigma 0.393 mV), and the amplifier draws 1.748 uA, 0.07 uA less than with the park. The search history in the result is the recorded one.
+
+## Untrimmed sigma row missed on the new layout's draws
+
+With the start-up devices added to the amplifier, the 30-sample untrimmed sigma on the extracted core read 8.62 mV against the own row's 7 mV, where the last design read 5.74 mV. The design's sigma did not move. The budget from one-point sensitivities is 6.54 mV (6.52 mV before), and on the schematic, whose mismatch draws for the core and the amplifier are the same before and after the change, 30 samples give 5.93 mV against 5.97 mV. The extracted netlist lists its devices in the extractor's order, so every change of the drawn core hands the draws to other devices. Over 120 samples the last design's extraction gives 6.51 mV and the new one 7.23 mV (one of the 120 runs, sample 39, found no operating point, which the 30 samples of the row do not reach). A 30-sample sigma carries about 0.9 mV at this level, so the row passes or fails with the draw. The row stays on the pending list with its figure. Margin needs the largest term cut, Q1's area mismatch (4.9 mV of the 6.5 mV).
