@@ -9,11 +9,16 @@ from pathlib import Path
 
 TARGET = 0.600
 TEMPERATURES = range(0, 90, 5)
+BRANCH_TOLERANCE = 0.2e-3
 
 DECK = """Sorva temperature coefficient after a 27 C trim
 .include {header}
 .include {netlist}
 .param b0=0 b1=0 b2=0 b3=0 b4=0 shift=1
+* a 100 TOhm shunt on every node lets gmin stepping converge on every corner; without it the first
+* point of a sweep at cross_slow fell back to a transient and the whole sweep ran 7.5 mV off the
+* operating point of the search
+.option rshunt=1e14
 Vsupply vdd 0 {{vdd}}
 Rpd 0 pd 1k
 Vb0 s0 0 {{b0*vdd}}
@@ -76,6 +81,13 @@ def box_tc(volts, at_27):
     return (max(volts) - min(volts)) / (at_27 * span) * 1e6
 
 
+def on_branch(sweep, trimmed):
+    """The sweep, read at 27 C between its 25 and 30 C points, on the operating point of the search."""
+    low = list(TEMPERATURES).index(25)
+    at_27 = sweep[low] + (sweep[low + 1] - sweep[low]) * 2 / 5
+    return abs(at_27 - trimmed) <= BRANCH_TOLERANCE, at_27
+
+
 def number(text):
     """A printed value; nan and inf fail here because max and min would pass over a nan."""
     value = float(text)
@@ -122,6 +134,10 @@ def main():
     if not (0.55 < trimmed < 0.65 and ready):
         print(f"dead circuit: vref {trimmed} V, ready {ready}")
         return
+    held, at_27 = on_branch(sweep, trimmed)
+    if not held:
+        sys.exit(f"the temperature sweep reads {at_27} V at 27 C against {trimmed} V after the search, "
+                 f"so it left the operating point")
     print(f"vref_27 = {trimmed}")
     print(f"tc_ppm = {box_tc(sweep, trimmed)}")
 

@@ -179,3 +179,19 @@ def test_command_prints_no_figure_for_a_dead_circuit(bench, trimmed, ready):
     run(log(trimmed=trimmed, ready=ready))()
     printed = figures(capsys.readouterr().out)
     assert "tc_ppm" not in printed and "vref_27" not in printed
+
+
+def test_command_fails_on_a_sweep_off_the_operating_point(bench):
+    # the sweep of the first cross_slow run: 7.5 mV below the search's VREF at 27 C
+    run, capsys, _ = bench
+    sweep = [f"{parabola(t) - 7.5e-3:.6e}" for t in TEMPERATURES]
+    with pytest.raises(SystemExit) as stop:
+        run(log(trimmed=0.5998, sweep=sweep))()
+    assert stop.value.code not in (0, None)
+    assert "tc_ppm" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("offset, held", [(0.0, True), (0.15e-3, True), (-0.25e-3, False)])
+def test_on_branch_reads_the_sweep_at_27(offset, held):
+    sweep = [parabola(t) for t in TEMPERATURES]
+    assert tc.on_branch(sweep, parabola(27) + offset)[0] is held
