@@ -15,9 +15,8 @@ DECK = """Sorva temperature coefficient after a 27 C trim
 .include {header}
 .include {netlist}
 .param b0=0 b1=0 b2=0 b3=0 b4=0 shift=1
-* a 100 TOhm shunt on every node lets gmin stepping converge on every corner; without it the first
-* point of a sweep at cross_slow fell back to a transient and the whole sweep ran 7.5 mV off the
-* operating point of the search
+* a 100 TOhm shunt on every node lets gmin stepping converge at cross_slow, where the first point
+* of the sweep fell back to a transient and the whole sweep ran 7.5 mV off the search's operating point
 .option rshunt=1e14
 Vsupply vdd 0 {{vdd}}
 Rpd 0 pd 1k

@@ -2,10 +2,11 @@ Sorva design review
 ===================
 
 The plan was reviewed before design work (findings 1 to 11), three cases were added while the
-first circuit was built (S1 to S3), and the revision after the first circuit was reviewed in a
-second round (findings 12 to 17). The first circuit's own review found two serious faults, T1 and
-T2. Each is kept below with its severity, the fix taken and the run that covers it. Serious
-findings break the function at some corner; margin findings cost accuracy or correct a number.
+first circuit was built (S1 to S3), the revision after the first circuit was reviewed in a
+second round (findings 12 to 17), and the plan beyond the specification in a third, of which
+finding 23 is closed here. The first circuit's own review found two serious faults, T1 and T2.
+Each is kept below with its severity, the fix taken and the run that covers it. Serious findings
+break the function at some corner; margin findings cost accuracy or correct a number.
 
 Figures are from ``signoff run signoff/sorva.toml`` with the core (``sorva_bgr``: core, amplifier
 and ladder) extracted from its layout, capacitance only, and the start-up block, comparator and
@@ -34,7 +35,7 @@ First round and the first circuit
      - comp bench with VREF's own 600 kOhm and 2 pF on inp (row comp_offset_sigma, 20 samples);
        vref_trimmed rows
      - Offset sigma 0.32, 0.29 and 0.39 mV. Kick on VREF 0.81 mV at tt (first circuit's run, the
-       comparator is unchanged). VREF after trim 599.90, 599.95 and 600.98 mV.
+       comparator is unchanged). VREF after trim 599.55, 599.59 and 600.55 mV.
    * - 2
      - One npn13G2 for Q1 with 10 % area sigma per instance gives 13 to 16 mV untrimmed sigma, and
        2 to 9 % of samples fall beyond the 31-LSB reach.
@@ -42,8 +43,8 @@ First round and the first circuit
      - Q1 of 8 and Q2 of 64 separate instances, never ``m=`` (see T1 and 14). The mirror
        degeneration, R1 and R3 are strings of a 2 um by 35 um rhigh unit.
      - untrimmed_sigma (30 samples); vref_trimmed_mismatch (10 samples at each corner)
-     - Untrimmed sigma 5.74 mV (10.1 mV in the first circuit). All 30 trimmed samples within
-       598.78 to 601.54 mV.
+     - Untrimmed sigma 8.62 mV on this layout's 30 draws (5.74 mV on the last layout's, 10.1 mV in
+       the first circuit), budget 6.54 mV. All 30 trimmed samples within 598.90 to 600.83 mV.
    * - 3
      - Below about 40 % of its current the core's va - vb is under the amplifier offset, so a
        start-up that releases on any current lets samples collapse or hang.
@@ -51,7 +52,7 @@ First round and the first circuit
      - Eight npn13G2 at va against an eighth-scale copy of a mirror leg and the keeper (see 16).
        The copy is switched out once released.
      - startup on 5 mismatch seeds at slow and at fast (row startup_mismatch)
-     - 40.0 to 40.4 us at slow, 19.5 to 20.9 us at fast (limit 100 us).
+     - 39.6 to 43.0 us at slow, 24.1 to 25.6 us at fast (limit 100 us).
    * - 4
      - The last decision and TRIM_DONE on one edge let a tester store the trial bit.
      - serious
@@ -75,8 +76,8 @@ First round and the first circuit
      - Bias copies take pg through a 3.8 MOhm, 2.1 pF low-pass, and the margin is designed on the
        whole return ratio.
      - loop bench (Tian probe between ea_out and pg)
-     - Phase margin 72.3, 72.6 and 72.3 degrees on the extracted core (77.2, 77.3 and 76.9 on the
-       schematic). Bias pole 20.2 kHz in the sizing result.
+     - Phase margin 71.3, 71.4 and 71.7 degrees on the extracted core (76.4 at each on the
+       schematic). Bias pole 17.7 kHz in the sizing result.
    * - 7
      - A tap-select tree at 0.6 V on 1.14 V has switches of hundreds of kOhm, so VREF misses
        0.1 mV at the decision.
@@ -84,13 +85,13 @@ First round and the first circuit
      - Binary rppd segments at the foot of the output resistor, shorted by NMOS switches with full
        gate drive, and no switch in series with VREF.
      - vref_trimmed at slow; ladder bench
-     - 599.95 mV at slow. Closed switch 22.9, 19.5 and 31.0 Ohm.
+     - 599.59 mV at slow. Closed switch 22.9, 19.5 and 31.0 Ohm.
    * - 8
      - An NMOS pull-down on VREF leaks about 12 nA/um at 85 C and adds about 100 ppm/C at fast.
      - serious
      - No device on VREF. In power-down VREF falls through the output resistor.
      - tc_box at fast
-     - 38.5 ppm/C at fast.
+     - 39.2 ppm/C at fast.
    * - 9
      - With TRIM_MODE high while VDD ramps, the FSM's reset never asserts.
      - margin
@@ -104,25 +105,25 @@ First round and the first circuit
      - Range restated as 0.50 to 0.70 V. The sizing oracle checks saturation at both ends at the
        slow corner.
      - loop and psrr at fast
-     - Phase margin 72.3 degrees and PSRR 54.5 dB at fast.
+     - Phase margin 71.7 degrees and PSRR 57.6 dB at fast.
    * - 11
      - R2/R1 near 9 gives about 480 ppm/C.
      - margin
      - R2/R1 set from the kit's VBE slope, re-centred with the rppd share (see 12).
      - tc_box and tc_box_tt
-     - 1.8, 16.7 and 38.5 ppm/C.
+     - 1.3, 17.6 and 39.2 ppm/C.
    * - S1
      - A release level set by a MOS threshold moves apart from VBE at ss 85 C and ff 0 C, so the
        leg never releases or releases inside the dead band.
      - serious
      - The release compares the current of npn13G2 detectors at va with a copy of a mirror leg, so
        it is a ratio of currents and tracks VBE by construction.
-       In power-down a transmission gate holds the amplifier's bias low-pass at its working
-       level, which cured the last failing restart.
+       The detector is held high in power-down, so every release goes through the leg, and the
+       keeper is a fifth of the detectors' current at the coldest crossing.
      - rows startup_slow_hot and startup_fast_cold, and the same two crossings with PD held high
        through the ramp (startup_pd bench), 5 seeds at 1.14 and 1.32 V each
-     - Slow at 85 C: 36.8 to 38.4 us, and 28.8 to 30.5 us from PD. Fast at 0 C: 18.2 to 19.0 us,
-       and 13.8 to 14.0 us from PD. All 40 runs settle.
+     - Slow at 85 C: 35.2 to 41.8 us, and 29.2 to 35.8 us from PD. Fast at 0 C: 25.3 to 29.2 us,
+       and 19.0 to 22.7 us from PD. All 40 runs settle.
    * - S2
      - Code 15 has one closed switch in series and code 16 four, so the centre step is one unit plus
        3 Ron and the rounding error grows by 4 Ron I.
@@ -140,7 +141,7 @@ First round and the first circuit
      - rows startup_settled_for_trim (after the ramp and after a power-down pulse) and
        startup_from_power_down_settled_for_trim (PD held high through the ramp): VREF within
        0.1 mV, at most 150 us
-     - 47.7, 74.1 and 37.7 us; from PD 43.3, 67.6 and 25.3 us.
+     - 60.6, 76.0 and 46.3 us; from PD 54.1, 69.0 and 40.2 us.
 
 Second round and the first circuit's faults
 -------------------------------------------
@@ -170,15 +171,17 @@ Second round and the first circuit's faults
      - After the 10 us ramp at tt VREF peaked at 0.92 V (53 % above final) for about 5 us, and
        at 0.65 V after a PD pulse, because the leg released on an overshoot of the core current.
      - serious
-     - Not repaired. The leg's reference is now an eighth of a leg (see 16), but the overshoot
-       comes from the amplifier: its second stage is parked at VDD while the bias is absent, and
-       when it leaves the park x falls 0.3 V and drags pg with it through the Miller capacitor.
-       Eight attempts are in the design failures. The rows stay on the pending list.
+     - Repaired in the start-up sequence. While the leg pulls, the amplifier's bias follows pg past
+       its low-pass, and x is held through 240 kOhm at a replica of the second stage, so the
+       amplifier holds the core near its final current before release and x no longer falls from
+       VDD onto pg. The pull-down is 0.24 to 0.48 uA. The options weighed and the four attempts are
+       in the design failures.
      - startup_peak and startup_from_power_down_peak at every corner, and their slow 85 C and fast
-       0 C crossings on 5 samples at 1.14 and 1.32 V
-     - Still missed. After the ramp and a PD pulse 45.8, 39.8 and 53.0 % (57.1 % at cross_slow),
-       with PD held high 45.2, 39.2 and 52.5 %, and 34 to 64 % at the start-up crossings. At the
-       start of this revision 45.4 % at tt.
+       0 C crossings on 5 samples at 1.14 and 1.32 V; planted fault ``startup_hold_to_vdd`` (the
+       hold returned to VDD), caught by startup_peak
+     - Met. After the ramp and a PD pulse 0.22, 0.13 and 0.63 % (0.25 and 0.17 % at cross_slow
+       and cross_fast), with PD held high the same, and 0.09 to 0.73 % at the start-up crossings.
+       The planted fault gives 28 to 51 % at the five corners.
    * - 12
      - With R1 and R2 given the rppd share and R2/R1 left at 7.1, the TC at tt rises to about
        180 ppm/C.
@@ -202,7 +205,8 @@ Second round and the first circuit's faults
      - The sigma is budgeted term by term (table below), and its largest terms were cut: Q1 of 8,
        amplifier offset 0.39 mV, R1 and R3 from 2 um by 35 um rhigh units.
      - own row untrimmed_sigma_budget (at most 7 mV, 30 samples at tt)
-     - 5.74 mV over 30 samples on the extracted core, against 6.52 mV budgeted.
+     - 8.62 mV over 30 samples on the extracted core as drawn now, against 6.54 mV budgeted
+       (missed, on the pending list: the draws, not the design, moved; see the budget below).
    * - 15
      - vref_trimmed_mismatch is locked to tt, slow and fast, so the case that failed at cross_fast
        is never rerun, and the CI time is not restated.
@@ -219,8 +223,8 @@ Second round and the first circuit's faults
        degeneration). With the keeper the leg releases at 62 to 90 % of the final current, where
        va - vb is 9 mV or more.
      - startup rows on mismatch samples at slow, fast and the start-up crossings
-     - Every sample run settles: 40.0 to 40.4 us at slow and 19.5 to 20.9 us at fast, 36.8 to
-       38.4 us at slow 85 C and 18.2 to 19.0 us at fast 0 C.
+     - Every sample run settles: 39.6 to 43.0 us at slow and 24.1 to 25.6 us at fast, 35.2 to
+       41.8 us at slow 85 C and 25.3 to 29.2 us at fast 0 C.
    * - 17
      - Turning one group's mismatch off with ``mm_ok=0`` shifts every later random draw, so a split
        of the sigma by sample runs is not paired.
@@ -228,7 +232,39 @@ Second round and the first circuit's faults
      - One-point sensitivities times each device's sigma (``make budget``); sample runs confirm the
        total only.
      - the budget below
-     - Budget 6.52 mV against 5.74 mV over 30 samples.
+     - Budget 6.54 mV against 8.62 mV over 30 samples of this layout and 5.93 mV on the
+       schematic.
+
+Third round: beyond the specification
+-------------------------------------
+
+The plan's section on work beyond the specification was reviewed once more. Findings 18 to 22 and
+24 concern the sampled low-power mode, which is not built yet. Finding 23 bears on the start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 24 18 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Measured
+   * - 23
+     - A refresh switches the bandgap off for 1 to 4 ms, far longer than any PD pulse run so far,
+       and the amplifier's 2.1 pF bias low-pass may drift through the PD transmission gate's
+       leakage at fast, 85 C.
+     - margin
+     - The drift is real, so the restart no longer relies on the held level: while the leg pulls,
+       the bias low-pass is bypassed and the bias follows pg. A train of ten PD pulses with off
+       times of 1 us to 5 ms is run at the five corners.
+     - rows startup_pd_cycling_peak and startup_pd_cycling (pd_cycling bench, fast is 85 C and
+       1.32 V)
+     - At fast the low-pass drifts from 0.71 V to 0.91 V through the 5 ms pulse, against 0.64 V
+       in operation (a rerun of the fast deck with the low-pass saved). After that pulse VREF
+       peaks 0.91 % above final and is within 1 mV after 27.2 us, as after the 10 us pulse
+       (0.91 % and 24.2 us). Over the five corners 0.31 to 0.91 % and 24.2 to 40.4 us.
 
 Untrimmed VREF sigma budget
 ---------------------------
@@ -242,30 +278,36 @@ from the kit's threshold mismatch, and the amplifier term from the sizing result
 =============================== ======= ============ ================ ===========
 Group                           Devices Device sigma One device (mV)  Term (mV)
 =============================== ======= ============ ================ ===========
-Q1                              8       2.59 mV VBE  +1.719           4.86
+Q1                              8       2.59 mV VBE  +1.725           4.88
 Q2                              64      2.59 mV VBE  -0.194           1.55
-amplifier input offset          1       0.393 mV     -2.337           2.34
-mirror pmos b                   1       0.697 mV     +2.061           2.06
-degeneration b (rhigh)          8       0.625 %      +0.512           1.45
+amplifier input offset          1       0.393 mV     -2.342           2.34
+mirror pmos b                   1       0.697 mV     +2.066           2.07
+degeneration b (rhigh)          8       0.625 %      +0.513           1.45
 mirror pmos c                   1       0.697 mV     -1.312           1.31
-degeneration c (rhigh)          8       0.625 %      -0.326           0.92
-mirror pmos a                   1       0.697 mV     -0.756           0.76
+degeneration c (rhigh)          8       0.625 %      -0.325           0.92
+mirror pmos a                   1       0.697 mV     -0.761           0.76
 R1 rhigh                        5       0.625 %      -0.323           0.72
 R3 rhigh                        24      0.625 %      +0.145           0.71
-degeneration a (rhigh)          8       0.625 %      -0.187           0.53
+degeneration a (rhigh)          8       0.625 %      -0.188           0.53
 R2B rhigh                       41      0.625 %      -0.074           0.47
 R2A rhigh                       41      0.625 %      +0.027           0.17
 rppd parts and ladder units     104     0.671 %      under 0.03       0.08
 =============================== ======= ============ ================ ===========
 
-The root sum of squares is 6.52 mV. The 30-sample run on the extracted core gives 5.74 mV
-(``signoff sim signoff/sorva.toml untrimmed --corner tt --samples 30``).
+The root sum of squares is 6.54 mV (6.52 mV before the start-up change). The 30-sample run on
+the extracted core gives 8.62 mV (``signoff sim signoff/sorva.toml untrimmed --corner tt``), where
+the last layout gave 5.74 mV. The extractor lists the devices in its own order, so each change of
+the drawn core hands the mismatch draws to other devices, and a 30-sample sigma carries about
+0.9 mV here. Over 120 samples the last layout gives 6.51 mV and this one 7.23 mV (119 runs, one
+without an operating point), and the schematic, whose draws did not move, gives 5.97 mV before
+and 5.93 mV after the change over 30 samples. The row untrimmed_sigma_budget stands on the pending
+list. Margin needs the Q1 term cut.
 
 Reach at each corner
 --------------------
 
 The reach is the distance from the nominal code to code 0 and to code 31, in mV at that corner's
-LSB (ladder bench, extracted core), over the budgeted sigma of 6.52 mV.
+LSB (ladder bench, extracted core), over the budgeted sigma of 6.54 mV.
 
 =========== ============ ======== =============== ================ ========== ===========
 Corner      Nominal code LSB (mV) To code 0 (mV)  To code 31 (mV)  Down       Up
@@ -289,10 +331,10 @@ transient. The kit's poly resistors were checked to make noise in ``.noise``
 (``tests/test_resistor_noise.py``). The noise reads 23.7, 21.1 and 29.9 uV at tt, slow and fast.
 
 VREF's own noise was left out of this budget. From ``.noise`` on VREF with its 2 pF load (noise
-bench) it is 226, 224 and 234 uV rms from 10 Hz to 100 kHz at tt, slow and fast, mostly the flicker
-noise of PMOS devices in the core, and the density has fallen to 440 nV/sqrt(Hz) at 100 kHz, where
-VREF's own 600 kOhm and 2 pF roll it off. Taken as 3 x 234 uV = 0.70 mV in root sum of squares
-with the comparator's term, it raises that term to 1.36 mV and the trim error to 2.89 mV, still
+bench) it is 228, 226 and 235 uV rms from 10 Hz to 100 kHz at tt, slow and fast, mostly the flicker
+noise of PMOS devices in the core, and the density has fallen to 450 nV/sqrt(Hz) at 100 kHz, where
+VREF's own 600 kOhm and 2 pF roll it off. Taken as 3 x 235 uV = 0.71 mV in root sum of squares
+with the comparator's term, it raises that term to 1.37 mV and the trim error to 2.90 mV, still
 inside 3 mV. This is an estimate from ``.noise`` for the same reason as above.
 
 Planted faults
@@ -309,4 +351,7 @@ comparator_pair_width_transposed  the preamplifier's second input device drawn 4
                                   model takes from its comparator block simulation
 fsm_released_after_one_flop       the search released from the first synchroniser        spec:logic_bench
                                   flop, so TRIM_DONE rises on the seventh edge
+startup_hold_to_vdd               the start-up hold of x returned to vdd instead of the  spec:startup_peak
+                                  replica, so x falls onto pg after release (28 to 51 %
+                                  at the five corners on the extracted core)
 ================================= ====================================================== =======================

@@ -2,7 +2,7 @@
 
 Sorva is a 600 mV bandgap reference hard macro on IHP SG13G2. It draws under 9 uA and is trimmed to within 3 mV in production. It feeds the high-impedance reference inputs of regulators and ADC reference buffers on a die that idles most of its life. VREF drives 2 pF and no DC current.
 
-A Banba current-mode core with npn13G2 diodes in a 1:8 ratio makes a current that is flat in temperature, and a copy of it flows through the output resistor, so VREF is a fraction of the bandgap voltage and needs no buffer. A two-stage Miller amplifier holds the two diode nodes equal. A start-up leg pulls the loop out of its zero-current state and turns itself off. A 5-bit rppd ladder at the foot of the output resistor moves VREF in 2 mV steps. In production the tester forces 600 mV on VTGT, a StrongARM comparator behind a static preamplifier compares VREF with it on the trim clock, and a successive-approximation FSM settles the code within 8 clocks. The code is read out on TRIM_Q, stored off-chip and applied on the TRIM pins from then on.
+A Banba current-mode core with npn13G2 diodes in a 1:8 ratio makes a current that is flat in temperature, and a copy of it flows through the output resistor, so VREF is a fraction of the bandgap voltage and needs no buffer. A two-stage Miller amplifier holds the two diode nodes equal. A start-up leg pulls the loop out of its zero-current state and turns itself off. While it pulls, the amplifier's bias follows the mirror gates and its second stage is held near its working level, so the amplifier already holds the core when the leg lets go and VREF does not overshoot. A 5-bit rppd ladder at the foot of the output resistor moves VREF in 2 mV steps. In production the tester forces 600 mV on VTGT, a StrongARM comparator behind a static preamplifier compares VREF with it on the trim clock, and a successive-approximation FSM settles the code within 8 clocks. The code is read out on TRIM_Q, stored off-chip and applied on the TRIM pins from then on.
 
 ```
    PD ---------> every block off, trim logic held in reset
@@ -35,34 +35,39 @@ The datasheet is `doc/datasheet.md`. The review of the plan and the figures that
 
 The figures below are from one run of `.ci/run` on a clean clone. The core (`sorva_bgr`: core, amplifier and ladder) is drawn by `layout/sorva_bgr.py`, and every bench that contains it simulates its extracted layout with capacitance. The start-up block and the comparator are simulated from their transistor netlists and the logic as RTL in ngspice's d_cosim. The chip-level model runs in Icarus on parameters taken from block simulations of the same netlists, the trim logic's own testbenches run the RTL in Icarus, and the routed logic is timed by OpenSTA after the kit's stock OpenROAD flow. The Source column says which.
 
-| Row | Limit | tt | slow | fast | Source | Bench |
-|---|---|---|---|---|---|---|
-| VREF after trim | 600 mV ± 3 mV | 599.90 mV (code 14) | 599.95 mV (code 13) | 600.98 mV (code 15) | extracted | trim |
-| VREF after trim, 10 samples a corner | 600 mV ± 3 mV | 599.15 to 601.08 mV | 599.02 to 600.91 mV | 598.78 to 601.54 mV | extracted | trim |
-| Trim code, 10 samples a corner (own row, also at cross_slow and cross_fast) | 1 to 30 | 9 to 20 | 8 to 20 | 10 to 20 | extracted | trim |
-| Box TC, 0 to 85 C | 100 ppm/C, 60 at tt | 1.8 ppm/C | 16.7 ppm/C | 38.5 ppm/C | extracted | tc |
-| Supply current, comparator idle | 9 uA at tt (5 uA stretch) | 4.70 uA | | | extracted | idd |
-| PSRR at 1 kHz | 40 dB | 59.0 dB | 69.0 dB | 54.5 dB | extracted | psrr |
-| Loop phase margin | 55 deg | 72.3 deg | 72.6 deg | 72.3 deg | extracted | loop |
-| Start-up to 1 %, ramp then power-down | 100 us | 30.2 us | 40.0 us | 20.8 us | extracted | startup |
-| Start-up overshoot (own row, pending) | 10 % | 45.8 % | 39.8 % | 53.0 % | extracted | startup |
-| Settling to 0.1 mV before the first trim decision (own row) | 150 us | 47.7 us | 74.1 us | 37.7 us | extracted | startup |
-| Start-up from the fall of PD, PD held high through the ramp (own row) | 100 us | 20.8 us | 31.8 us | 12.8 us | extracted | startup_pd |
-| Untrimmed VREF sigma, 30 samples (own row at 7 mV) | reported | 5.74 mV | | | extracted | untrimmed |
-| Comparator offset sigma, 20 samples (own row) | 0.5 mV | 0.32 mV | 0.29 mV | 0.39 mV | schematic | comp |
-| Comparator noise, estimate from .noise (own row) | 88 uV | 23.7 uV | 21.1 uV | 29.9 uV | schematic | comp_noise |
-| Ladder switch resistance (own row) | 40 Ohm | 22.9 Ohm | 19.5 Ohm | 31.0 Ohm | extracted | ladder |
-| Step from code 15 to 16 (own row) | 0.8 to 1.2 LSB | 1.04 LSB | 1.05 LSB | 0.92 LSB | extracted | ladder |
-| Line regulation, VDD 1.14 to 1.32 V, code 14 (own row) | 10 mV/V | 1.15 mV/V | 0.65 mV/V | 3.35 mV/V | extracted | line |
-| Model VREF against the transistors, 0 to 85 C | 1.5 mV at tt | 0.10 mV | | | model against extracted | model |
-| VREF after the model's own trim at 27 C (own row) | 600 mV ± 3 mV at tt | 599.94 mV (code 14) | | | model | model |
-| Trim logic testbench, 41 cases | 0 failures | 0 | | | RTL and model | fsm |
-| Reset test, six power-up orders | 0 unknown outputs | 0 | | | RTL | fsm_reset |
-| Setup slack, slow and fast Liberty, 5 % derate | 0 ns or more | 998.98 ns | | | routed logic | flow |
-| Hold slack, slow and fast Liberty, 5 % derate | 0 ns or more | 0.124 ns | | | routed logic | flow |
-| Routing and antenna violations | 0 | 0 | | | routed logic | flow |
+| Row | Limit | tt | slow | fast | Margin | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| VREF after trim | 600 mV ± 3 mV | 599.55 mV (code 14) | 599.59 mV (code 13) | 600.55 mV (code 15) | 2.45 mV | extracted | trim |
+| VREF after trim, 10 samples a corner | 600 mV ± 3 mV | 599.29 to 600.54 mV | 599.10 to 600.83 mV | 598.90 to 600.72 mV | 1.90 mV | extracted | trim |
+| Trim code, 10 samples a corner (own row, also at cross_slow and cross_fast) | 1 to 30 | 8 to 21 | 7 to 21 | 10 to 21 | 2 codes (28 at cross_fast) | extracted | trim |
+| Box TC, 0 to 85 C | 100 ppm/C, 60 at tt | 1.3 ppm/C | 17.6 ppm/C | 39.2 ppm/C | 58.7 ppm/C at tt | extracted | tc |
+| Supply current, comparator idle | 9 uA at tt (5 uA stretch) | 4.51 uA | | | 4.49 uA (0.49 uA to the stretch) | extracted | idd |
+| PSRR at 1 kHz | 40 dB | 66.1 dB | 57.4 dB | 57.6 dB | 17.4 dB | extracted | psrr |
+| Loop phase margin | 55 deg | 71.3 deg | 71.4 deg | 71.7 deg | 14.9 deg (69.9 at cross_slow) | extracted | loop |
+| Start-up to 1 %, ramp then power-down | 100 us | 32.0 us | 40.6 us | 24.6 us | 57.0 us (43.0 on a slow sample) | extracted | startup |
+| Start-up overshoot, ramp then power-down (own row) | 10 % | 0.22 % | 0.13 % | 0.63 % | 9.3 points (0.73 % on a slow 85 C sample) | extracted | startup |
+| Settling to 0.1 mV before the first trim decision (own row) | 150 us | 60.6 us | 76.0 us | 46.3 us | 74.0 us | extracted | startup |
+| Start-up from the fall of PD, PD held high through the ramp (own row) | 100 us | 25.6 us | 33.8 us | 18.6 us | 64.2 us (35.8 on a slow 85 C sample) | extracted | startup_pd |
+| Start-up overshoot, PD held high through the ramp (own row) | 10 % | 0.22 % | 0.13 % | 0.63 % | 9.3 points | extracted | startup_pd |
+| Overshoot after ramps of 1 us, 100 us and 1 ms (own row) | 10 % | 0.22 % | 2.82 % | 0.64 % | 7.2 points (slow, 1 ms) | extracted | ramp |
+| Settling to 1 % after the end of those ramps (own row) | 100 us | 24.9 us | 33.2 us | 17.8 us | 66.8 us (slow, 1 us) | extracted | ramp |
+| Overshoot after every release of ten PD pulses, 1 us to 5 ms (own row, all five corners) | 10 % | 0.49 % | 0.31 % | 0.91 % | 9.1 points | extracted | pd_cycling |
+| Settling to 1 mV after those releases (own row, all five corners) | 100 us | 32.7 us | 37.6 us | 27.2 us | 59.6 us (40.4 at cross_fast) | extracted | pd_cycling |
+| Untrimmed VREF sigma, 30 samples (own row, pending) | 7 mV | 8.62 mV | | | missed by 1.62 mV | extracted | untrimmed |
+| Comparator offset sigma, 20 samples (own row) | 0.5 mV | 0.32 mV | 0.29 mV | 0.39 mV | 0.11 mV | schematic | comp |
+| Comparator noise, estimate from .noise (own row) | 88 uV | 23.7 uV | 21.1 uV | 29.9 uV | 58 uV | schematic | comp_noise |
+| Ladder switch resistance (own row) | 40 Ohm | 22.9 Ohm | 19.5 Ohm | 31.0 Ohm | 9.0 Ohm | extracted | ladder |
+| Step from code 15 to 16 (own row) | 0.8 to 1.2 LSB | 1.04 LSB | 1.05 LSB | 0.92 LSB | 0.12 LSB | extracted | ladder |
+| Line regulation, VDD 1.14 to 1.32 V, code 14 (own row) | 10 mV/V | 0.24 mV/V | -0.70 mV/V | 2.87 mV/V | 7.1 mV/V | extracted | line |
+| Model VREF against the transistors, 0 to 85 C | 1.5 mV at tt | 0.08 mV | | | 1.42 mV | model against extracted | model |
+| VREF after the model's own trim at 27 C (own row) | 600 mV ± 3 mV at tt | 599.58 mV (code 14) | | | 2.58 mV | model | model |
+| Trim logic testbench, 41 cases | 0 failures | 0 | | | | RTL and model | fsm |
+| Reset test, six power-up orders | 0 unknown outputs | 0 | | | | RTL | fsm_reset |
+| Setup slack, slow and fast Liberty, 5 % derate | 0 ns or more | 998.98 ns | | | 998.98 ns | routed logic | flow |
+| Hold slack, slow and fast Liberty, 5 % derate | 0 ns or more | 0.124 ns | | | 0.124 ns | routed logic | flow |
+| Routing and antenna violations | 0 | 0 | | | | routed logic | flow |
 
-The drawn core passes DRC and LVS and measures 372.4 um by 285.3 um (1.0624e5 um2), in `signoff run signoff/sorva_bgr.toml` (SIGNOFF PASS). The figures at the two passives-against-transistors corners, the start-up crossings and the budgets are in the datasheet and the design review. The only rows not met are the start-up overshoot rows, which stand on the pending list, `signoff/pending`, with their best figures and reasons. The routed trim logic has 74 cells in 1157.6 um2 on a 97.0 um by 97.0 um die. The whole run takes 81 CPU-min, 11.4 min on 8 cores. `doc/crossings.md` holds each block's shortest bench at the crossings of the corners, run outside CI.
+The margin is the distance of the worst figure of the row, over its corners, crossings and samples, from its limit. The drawn core passes DRC and LVS and measures 374.0 um by 289.3 um (1.0819e5 um2), in `signoff run signoff/sorva_bgr.toml` (SIGNOFF PASS). The figures at the two passives-against-transistors corners, the start-up crossings and the budgets are in the datasheet and the design review. The only row not met is the untrimmed sigma, which stands on the pending list, `signoff/pending`, with its figure and reason: the design's sigma is unchanged at 6.5 mV by its budget, but the extracted netlist's 30 mismatch draws give 8.62 mV. The routed trim logic has 74 cells in 1157.6 um2 on a 97.0 um by 97.0 um die. The whole run takes 95 CPU-min, 13.1 min on 8 cores. `doc/crossings.md` holds each block's shortest bench at the crossings of the corners, run outside CI.
 
 ## Tools
 
@@ -76,6 +81,7 @@ The project needs ngspice (45), Icarus Verilog (13), Yosys, KLayout (with its Py
 | `make layout` | draws the core into `build/gds/sorva_bgr.gds`, extracts it and writes the netlist that the benches simulate |
 | `make test` | what CI runs: the unit tests, then `signoff run` on `signoff/sorva.toml` and on `signoff/sorva_bgr.toml` |
 | `make sizing` | reruns the robust sizing flow and rewrites `sizing/result.json` |
+| `python3 -m sizing --recheck` | draws the recorded design values on the current amplifier netlist, judges them again in the sizing oracle and rewrites the result's devices and checks |
 | `make core`, `make ladder`, `make leakage` | regenerate the core and ladder netlists and the logic's leakage estimate |
 | `make pd_cycling` | regenerates the power-down cycling deck from its fixed seed |
 | `make budget` | rewrites `doc/budget.md`, the untrimmed VREF sigma term by term from one-point sensitivities |

@@ -13,37 +13,37 @@ Each block's shortest bench is run once at the crossings that the specification'
 
 | Bench | Crossing | Run at | CPU s | Figures | Verdict |
 |---|---|---|---|---|---|
-| comp | slow and cold | slow | 8 | pre = 0.59999..0.59999, low = 0.59941..0.59942, lp_eval = 1.2784e-06..1.14, ln_eval = 1.2782e-06..1.14, outp_eval = -8.9175e-10..1.14, outn_eval = -3.0737e-08..1.14, outp_hold = 1.4953e-08..1.14, outn_hold = 1.4314e-08..1.14, ien = -6.7133e-07, idle = -7.9655e-11, offset_mv = 0.023438, kick_mv = 0.5835, ien_ua = 0.67133, idle_na = 0.079655 | no row here for pre, low, lp_eval, ln_eval, outp_eval, outn_eval, outp_hold, outn_hold, ien, idle, offset_mv, kick_mv, ien_ua, idle_na |
-| comp | fast and hot at low supply | fast vdd=1.14 | 6 | pre = 0.59997..0.59997, low = 0.59869..0.59875, lp_eval = 0.00012441..1.1397, ln_eval = 0.00012465..1.1397, outp_eval = 1.1246e-06..1.14, outn_eval = 1.1172e-06..1.14, outp_hold = 6.5637e-06..1.14, outn_hold = 6.5625e-06..1.14, ien = -1.7994e-06, idle = -7.0817e-08, offset_mv = 0.023438, kick_mv = 1.2786, ien_ua = 1.7994, idle_na = 70.817 | no row here for pre, low, lp_eval, ln_eval, outp_eval, outn_eval, outp_hold, outn_hold, ien, idle, offset_mv, kick_mv, ien_ua, idle_na |
-| comp | slow transistors, bcs passives | cross_slow | 9 | pre = 0.6..0.6, low = 0.59903..0.59904, lp_eval = 3.7566e-06..1.32, ln_eval = 3.7663e-06..1.32, outp_eval = -2.6975e-07..1.32, outn_eval = 1.3379e-08..1.32, outp_hold = 2.9794e-08..1.32, outn_hold = 2.9008e-08..1.32, ien = -1.1965e-06, idle = -3.5483e-10, offset_mv = 0.0078125, kick_mv = 0.9669, ien_ua = 1.1965, idle_na = 0.35483 | no row here for pre, low, lp_eval, ln_eval, outp_eval, outn_eval, outp_hold, outn_hold, ien, idle, offset_mv, kick_mv, ien_ua, idle_na |
-| comp | fast transistors, wcs passives | cross_fast | 7 | pre = 0.59998..0.59998, low = 0.59926..0.59926, lp_eval = 2.7033e-05..1.1399, ln_eval = 2.7141e-05..1.1399, outp_eval = 1.8975e-07..1.14, outn_eval = 1.8885e-07..1.14, outp_hold = 8.1875e-07..1.14, outn_hold = 8.1811e-07..1.14, ien = -8.6551e-07, idle = -7.8995e-09, offset_mv = 0.039062, kick_mv = 0.7251, ien_ua = 0.86551, idle_na = 7.8995 | no row here for pre, low, lp_eval, ln_eval, outp_eval, outn_eval, outp_hold, outn_hold, ien, idle, offset_mv, kick_mv, ien_ua, idle_na |
-| ladder | slow and cold | slow | 10 | switch_ohm = 19.526, step_lsb = 1.046, lsb_mv = 1.5554 | switch_ohm (ladder_switch, at most 40 Ohm): met on the schematic<br>step_lsb (ladder_step_15_16, at least 0.8, at most 1.2 LSB): met on the schematic<br>no row here for lsb_mv |
-| ladder | fast and hot at low supply | fast vdd=1.14 | 8 | switch_ohm = 29.586, step_lsb = 0.96716, lsb_mv = 2.5135 | switch_ohm (ladder_switch, at most 40 Ohm): met on the schematic<br>step_lsb (ladder_step_15_16, at least 0.8, at most 1.2 LSB): met on the schematic<br>no row here for lsb_mv |
-| ladder | slow transistors, bcs passives | cross_slow | 12 | switch_ohm = 26.689, step_lsb = 1.0451, lsb_mv = 2.2544 | switch_ohm (ladder_switch, at most 40 Ohm): met on the schematic<br>step_lsb (ladder_step_15_16, at least 0.8, at most 1.2 LSB): met on the schematic<br>no row here for lsb_mv |
-| ladder | fast transistors, wcs passives | cross_fast | 16 | switch_ohm = 20.136, step_lsb = 1.0015, lsb_mv = 1.6285 | switch_ohm (ladder_switch, at most 40 Ohm): met on the schematic<br>step_lsb (ladder_step_15_16, at least 0.8, at most 1.2 LSB): met on the schematic<br>no row here for lsb_mv |
-| loop | slow and cold | slow | 9 | ugf = 58350, phase_ugf = -107.44, f180 = 3.0107e+05, gain_180 = -15.852, gm_db = 15.852, pm_deg = 72.555, ugf_khz = 58.35 | pm_deg (phase_margin, at least 55 deg): met on the schematic<br>no row here for ugf, phase_ugf, f180, gain_180, gm_db, ugf_khz |
-| loop | fast and hot at low supply | fast vdd=1.14 | 8 | ugf = 90593, phase_ugf = -108.1, f180 = 5.0188e+05, gain_180 = -17.179, gm_db = 17.179, pm_deg = 71.905, ugf_khz = 90.593 | pm_deg (phase_margin, at least 55 deg): met on the schematic<br>no row here for ugf, phase_ugf, f180, gain_180, gm_db, ugf_khz |
-| loop | slow transistors, bcs passives | cross_slow | 9 | ugf = 99142, phase_ugf = -109.27, f180 = 4.9394e+05, gain_180 = -16.214, gm_db = 16.214, pm_deg = 70.733, ugf_khz = 99.142 | pm_deg (phase_margin, at least 55 deg): met on the schematic<br>no row here for ugf, phase_ugf, f180, gain_180, gm_db, ugf_khz |
-| loop | fast transistors, wcs passives | cross_fast | 10 | ugf = 60025, phase_ugf = -105.69, f180 = 3.3409e+05, gain_180 = -16.774, gm_db = 16.774, pm_deg = 74.313, ugf_khz = 60.025 | pm_deg (phase_margin, at least 55 deg): met on the schematic<br>no row here for ugf, phase_ugf, f180, gain_180, gm_db, ugf_khz |
-| psrr | slow and cold | slow<br>slow temp=85 vdd=1.14 | 8 | gain_1k = -46.671, psrr_1k_db = 46.671 | psrr_1k_db (psrr_1k, at least 40 dB): met on the schematic<br>psrr_1k_db (psrr_1k_fast_hot_low_supply, at least 40 dB): met on the schematic (row set at fast only, not binding here)<br>no row here for gain_1k |
-| psrr | fast and hot at low supply | fast vdd=1.14<br>fast temp=85 vdd=1.14 | 7 | gain_1k = -44.685, psrr_1k_db = 44.685 | psrr_1k_db (psrr_1k, at least 40 dB): met on the schematic<br>psrr_1k_db (psrr_1k_fast_hot_low_supply, at least 40 dB): met on the schematic<br>no row here for gain_1k |
-| psrr | slow transistors, bcs passives | cross_slow<br>cross_slow temp=85 vdd=1.14 | 8 | gain_1k = -41.077, psrr_1k_db = 41.077 | psrr_1k_db (psrr_1k, at least 40 dB): met on the schematic<br>psrr_1k_db (psrr_1k_fast_hot_low_supply, at least 40 dB): met on the schematic (row set at fast only, not binding here)<br>no row here for gain_1k |
-| psrr | fast transistors, wcs passives | cross_fast<br>cross_fast temp=85 vdd=1.14 | 12 | gain_1k = -47.466, psrr_1k_db = 47.466 | psrr_1k_db (psrr_1k, at least 40 dB): met on the schematic<br>psrr_1k_db (psrr_1k_fast_hot_low_supply, at least 40 dB): met on the schematic (row set at fast only, not binding here)<br>no row here for gain_1k |
-| startup | slow and cold | slow | 23 | vfinal_ramp = 0.60495, vfinal_pd = 0.60495, vpeak_ramp = 0.84146, vpeak_pd = 0.8457, ramp_ready = 6.011e-06, pd_ready = 0.00017097, settle_us = 40.006, fine_us = 74.106, peak_pct = 39.798 | settle_us (startup, at most 100 us): met on the schematic<br>fine_us (startup_settled_for_trim, at most 150 us): met on the schematic<br>peak_pct (startup_peak, at most 10 %): **missed on the schematic**<br>no row here for vfinal_ramp, vfinal_pd, vpeak_ramp, vpeak_pd, ramp_ready, pd_ready |
-| startup | fast and hot at low supply | fast vdd=1.14 | 20 | vfinal_ramp = 0.60419, vfinal_pd = 0.60419, vpeak_ramp = 0.74619, vpeak_pd = 0.80321, ramp_ready = 7.9823e-06, pd_ready = 0.00017048, settle_us = 20.475, fine_us = 36.575, peak_pct = 32.939 | settle_us (startup, at most 100 us): met on the schematic<br>fine_us (startup_settled_for_trim, at most 150 us): met on the schematic<br>peak_pct (startup_peak, at most 10 %): **missed on the schematic**<br>no row here for vfinal_ramp, vfinal_pd, vpeak_ramp, vpeak_pd, ramp_ready, pd_ready |
-| startup | slow transistors, bcs passives | cross_slow | 25 | vfinal_ramp = 0.61212, vfinal_pd = 0.61212, vpeak_ramp = 0.96156, vpeak_pd = 0.96122, ramp_ready = 6.0756e-06, pd_ready = 0.0001705, settle_us = 22.219, fine_us = 43.219, peak_pct = 57.087 | settle_us (startup, at most 100 us): met on the schematic<br>fine_us (startup_settled_for_trim, at most 150 us): met on the schematic<br>peak_pct (startup_peak, at most 10 %): **missed on the schematic**<br>no row here for vfinal_ramp, vfinal_pd, vpeak_ramp, vpeak_pd, ramp_ready, pd_ready |
-| startup | fast transistors, wcs passives | cross_fast | 22 | vfinal_ramp = 0.59546, vfinal_pd = 0.59546, vpeak_ramp = 0.84033, vpeak_pd = 0.84071, ramp_ready = 8.9786e-06, pd_ready = 0.0001708, settle_us = 30.572, fine_us = 61.879, peak_pct = 41.185 | settle_us (startup, at most 100 us): met on the schematic<br>fine_us (startup_settled_for_trim, at most 150 us): met on the schematic<br>peak_pct (startup_peak, at most 10 %): **missed on the schematic**<br>no row here for vfinal_ramp, vfinal_pd, vpeak_ramp, vpeak_pd, ramp_ready, pd_ready |
-| startup_pd | slow and cold | slow | 16 | vfinal = 0.60495, vpeak = 0.84229, ready_pd = 1.0254e-06, ready_rise = 6.096e-05, settle_us = 31.787, fine_us = 67.587, peak_pct = 39.234 | settle_us (startup_from_power_down, at most 100 us): met on the schematic<br>fine_us (startup_from_power_down_settled_for_trim, at most 150 us): met on the schematic<br>peak_pct (startup_from_power_down_peak, at most 10 %): **missed on the schematic**<br>no row here for vfinal, vpeak, ready_pd, ready_rise |
-| startup_pd | fast and hot at low supply | fast vdd=1.14 | 17 | vfinal = 0.60419, vpeak = 0.80245, ready_pd = 3.1755e-05, ready_rise = 6.047e-05, settle_us = 13.393, fine_us = 18.194, peak_pct = 32.814 | settle_us (startup_from_power_down, at most 100 us): met on the schematic<br>fine_us (startup_from_power_down_settled_for_trim, at most 150 us): met on the schematic<br>peak_pct (startup_from_power_down_peak, at most 10 %): **missed on the schematic**<br>no row here for vfinal, vpeak, ready_pd, ready_rise |
-| startup_pd | slow transistors, bcs passives | cross_slow | 14 | vfinal = 0.61212, vpeak = 0.95293, ready_pd = 2.7969e-06, ready_rise = 6.0495e-05, settle_us = 15.833, fine_us = 34.433, peak_pct = 55.678 | settle_us (startup_from_power_down, at most 100 us): met on the schematic<br>fine_us (startup_from_power_down_settled_for_trim, at most 150 us): met on the schematic<br>peak_pct (startup_from_power_down_peak, at most 10 %): **missed on the schematic**<br>no row here for vfinal, vpeak, ready_pd, ready_rise |
-| startup_pd | fast transistors, wcs passives | cross_fast | 15 | vfinal = 0.59546, vpeak = 0.83926, ready_pd = 1.639e-05, ready_rise = 6.0787e-05, settle_us = 25.322, fine_us = 53.122, peak_pct = 40.942 | settle_us (startup_from_power_down, at most 100 us): met on the schematic<br>fine_us (startup_from_power_down_settled_for_trim, at most 150 us): met on the schematic<br>peak_pct (startup_from_power_down_peak, at most 10 %): **missed on the schematic**<br>no row here for vfinal, vpeak, ready_pd, ready_rise |
-| tc | slow and cold | slow | 14 | code = 13, vref_27 = 0.59994, tc_ppm = 16.653 | tc_ppm (tc_box, at most 100 ppm/C): met on the schematic<br>tc_ppm (tc_box_tt, at most 60 ppm/C): met on the schematic (row set at tt only, not binding here)<br>tc_ppm (tc_box_tt_stretch, at most 40 ppm/C): met on the schematic (stretch)<br>no row here for code, vref_27 |
-| tc | fast and hot at low supply | fast vdd=1.14 | 17 | code = 15, vref_27 = 0.60073, tc_ppm = 26.639 | tc_ppm (tc_box, at most 100 ppm/C): met on the schematic<br>tc_ppm (tc_box_tt, at most 60 ppm/C): met on the schematic (row set at tt only, not binding here)<br>tc_ppm (tc_box_tt_stretch, at most 40 ppm/C): met on the schematic (stretch)<br>no row here for code, vref_27 |
-| tc | slow transistors, bcs passives | cross_slow | 15 | code = 11, vref_27 = 0.60075, tc_ppm = 16.615 | tc_ppm (tc_box, at most 100 ppm/C): met on the schematic<br>tc_ppm (tc_box_tt, at most 60 ppm/C): met on the schematic (row set at tt only, not binding here)<br>tc_ppm (tc_box_tt_stretch, at most 40 ppm/C): met on the schematic (stretch)<br>no row here for code, vref_27 |
-| tc | fast transistors, wcs passives | cross_fast | 19 | code = 19, vref_27 = 0.60034, tc_ppm = 14.994 | tc_ppm (tc_box, at most 100 ppm/C): met on the schematic<br>tc_ppm (tc_box_tt, at most 60 ppm/C): met on the schematic (row set at tt only, not binding here)<br>tc_ppm (tc_box_tt_stretch, at most 40 ppm/C): met on the schematic (stretch)<br>no row here for code, vref_27 |
-| trim | slow and cold | slow temp=27 | 64 | done = 0.00042005, vout = 0.59995, bit0 = 1.14, bit1 = 3.4529e-09, bit2 = 1.14, bit3 = 1.14, bit4 = 3.4529e-09, vref = 0.59995, code = 13, done_us = 305.05 | vref (vref_trimmed_tt, at least 0.597, at most 0.603 V): met on the schematic (row set at tt only, not binding here)<br>vref (vref_trimmed, at least 0.597, at most 0.603 V): met on the schematic<br>no row here for done, vout, bit0, bit1, bit2, bit3, bit4, code, done_us |
-| trim | fast and hot at low supply | fast temp=27 vdd=1.14 | 64 | done = 0.00042005, vout = 0.60074, bit0 = 1.14, bit1 = 1.14, bit2 = 1.14, bit3 = 1.14, bit4 = 3.6847e-08, vref = 0.60074, code = 15, done_us = 305.05 | vref (vref_trimmed_tt, at least 0.597, at most 0.603 V): met on the schematic (row set at tt only, not binding here)<br>vref (vref_trimmed, at least 0.597, at most 0.603 V): met on the schematic<br>no row here for done, vout, bit0, bit1, bit2, bit3, bit4, code, done_us |
-| trim | slow transistors, bcs passives | cross_slow temp=27 | 68 | done = 0.00042005, vout = 0.60076, bit0 = 1.32, bit1 = 1.32, bit2 = 5.9357e-09, bit3 = 1.32, bit4 = 5.9357e-09, vref = 0.60076, code = 11, done_us = 305.05 | vref (vref_trimmed_tt, at least 0.597, at most 0.603 V): met on the schematic (row set at tt only, not binding here)<br>vref (vref_trimmed, at least 0.597, at most 0.603 V): met on the schematic<br>no row here for done, vout, bit0, bit1, bit2, bit3, bit4, code, done_us |
-| trim | fast transistors, wcs passives | cross_fast temp=27 | 68 | done = 0.00042005, vout = 0.60035, bit0 = 1.14, bit1 = 1.14, bit2 = 3.6849e-08, bit3 = 3.6849e-08, bit4 = 1.14, vref = 0.60035, code = 19, done_us = 305.05 | vref (vref_trimmed_tt, at least 0.597, at most 0.603 V): met on the schematic (row set at tt only, not binding here)<br>vref (vref_trimmed, at least 0.597, at most 0.603 V): met on the schematic<br>no row here for done, vout, bit0, bit1, bit2, bit3, bit4, code, done_us |
+| comp | slow and cold | slow | 5 | pre = 0.59999..0.59999, low = 0.59941..0.59942, lp_eval = 1.2784e-06..1.14, ln_eval = 1.2782e-06..1.14, outp_eval = -8.9175e-10..1.14, outn_eval = -3.0737e-08..1.14, outp_hold = 1.4953e-08..1.14, outn_hold = 1.4314e-08..1.14, ien = -6.7133e-07, idle = -7.9655e-11, offset_mv = 0.023438, kick_mv = 0.5835, ien_ua = 0.67133, idle_na = 0.079655 | no row here for pre, low, lp_eval, ln_eval, outp_eval, outn_eval, outp_hold, outn_hold, ien, idle, offset_mv, kick_mv, ien_ua, idle_na |
+| comp | fast and hot at low supply | fast vdd=1.14 | 5 | pre = 0.59997..0.59997, low = 0.59869..0.59875, lp_eval = 0.00012441..1.1397, ln_eval = 0.00012465..1.1397, outp_eval = 1.1246e-06..1.14, outn_eval = 1.1172e-06..1.14, outp_hold = 6.5637e-06..1.14, outn_hold = 6.5625e-06..1.14, ien = -1.7994e-06, idle = -7.0817e-08, offset_mv = 0.023438, kick_mv = 1.2786, ien_ua = 1.7994, idle_na = 70.817 | no row here for pre, low, lp_eval, ln_eval, outp_eval, outn_eval, outp_hold, outn_hold, ien, idle, offset_mv, kick_mv, ien_ua, idle_na |
+| comp | slow transistors, bcs passives | cross_slow | 5 | pre = 0.6..0.6, low = 0.59903..0.59904, lp_eval = 3.7566e-06..1.32, ln_eval = 3.7663e-06..1.32, outp_eval = -2.6975e-07..1.32, outn_eval = 1.3379e-08..1.32, outp_hold = 2.9794e-08..1.32, outn_hold = 2.9008e-08..1.32, ien = -1.1965e-06, idle = -3.5483e-10, offset_mv = 0.0078125, kick_mv = 0.9669, ien_ua = 1.1965, idle_na = 0.35483 | no row here for pre, low, lp_eval, ln_eval, outp_eval, outn_eval, outp_hold, outn_hold, ien, idle, offset_mv, kick_mv, ien_ua, idle_na |
+| comp | fast transistors, wcs passives | cross_fast | 5 | pre = 0.59998..0.59998, low = 0.59926..0.59926, lp_eval = 2.7033e-05..1.1399, ln_eval = 2.7141e-05..1.1399, outp_eval = 1.8975e-07..1.14, outn_eval = 1.8885e-07..1.14, outp_hold = 8.1875e-07..1.14, outn_hold = 8.1811e-07..1.14, ien = -8.6551e-07, idle = -7.8995e-09, offset_mv = 0.039062, kick_mv = 0.7251, ien_ua = 0.86551, idle_na = 7.8995 | no row here for pre, low, lp_eval, ln_eval, outp_eval, outn_eval, outp_hold, outn_hold, ien, idle, offset_mv, kick_mv, ien_ua, idle_na |
+| ladder | slow and cold | slow | 6 | switch_ohm = 19.54, step_lsb = 1.046, lsb_mv = 1.5545 | switch_ohm (ladder_switch, at most 40 Ohm): met on the schematic<br>step_lsb (ladder_step_15_16, at least 0.8, at most 1.2 LSB): met on the schematic<br>no row here for lsb_mv |
+| ladder | fast and hot at low supply | fast vdd=1.14 | 15 | switch_ohm = 29.608, step_lsb = 0.96724, lsb_mv = 2.5123 | switch_ohm (ladder_switch, at most 40 Ohm): met on the schematic<br>step_lsb (ladder_step_15_16, at least 0.8, at most 1.2 LSB): met on the schematic<br>no row here for lsb_mv |
+| ladder | slow transistors, bcs passives | cross_slow | 9 | switch_ohm = 26.697, step_lsb = 1.0455, lsb_mv = 2.2534 | switch_ohm (ladder_switch, at most 40 Ohm): met on the schematic<br>step_lsb (ladder_step_15_16, at least 0.8, at most 1.2 LSB): met on the schematic<br>no row here for lsb_mv |
+| ladder | fast transistors, wcs passives | cross_fast | 9 | switch_ohm = 20.164, step_lsb = 1.0008, lsb_mv = 1.6267 | switch_ohm (ladder_switch, at most 40 Ohm): met on the schematic<br>step_lsb (ladder_step_15_16, at least 0.8, at most 1.2 LSB): met on the schematic<br>no row here for lsb_mv |
+| loop | slow and cold | slow | 6 | ugf = 57793, phase_ugf = -108.58, f180 = 2.9413e+05, gain_180 = -16.04, gm_db = 16.04, pm_deg = 71.421, ugf_khz = 57.793 | pm_deg (phase_margin, at least 55 deg): met on the schematic<br>no row here for ugf, phase_ugf, f180, gain_180, gm_db, ugf_khz |
+| loop | fast and hot at low supply | fast vdd=1.14 | 8 | ugf = 90387, phase_ugf = -108.76, f180 = 4.8493e+05, gain_180 = -16.883, gm_db = 16.883, pm_deg = 71.242, ugf_khz = 90.387 | pm_deg (phase_margin, at least 55 deg): met on the schematic<br>no row here for ugf, phase_ugf, f180, gain_180, gm_db, ugf_khz |
+| loop | slow transistors, bcs passives | cross_slow | 6 | ugf = 98692, phase_ugf = -110.08, f180 = 4.8142e+05, gain_180 = -16.17, gm_db = 16.17, pm_deg = 69.923, ugf_khz = 98.692 | pm_deg (phase_margin, at least 55 deg): met on the schematic<br>no row here for ugf, phase_ugf, f180, gain_180, gm_db, ugf_khz |
+| loop | fast transistors, wcs passives | cross_fast | 6 | ugf = 59036, phase_ugf = -107.09, f180 = 3.2665e+05, gain_180 = -17.083, gm_db = 17.083, pm_deg = 72.906, ugf_khz = 59.036 | pm_deg (phase_margin, at least 55 deg): met on the schematic<br>no row here for ugf, phase_ugf, f180, gain_180, gm_db, ugf_khz |
+| psrr | slow and cold | slow<br>slow temp=85 vdd=1.14 | 12 | gain_1k = -48.822, psrr_10 = 48.789, psrr_10k = 49.006, psrr_100k = 21.89, psrr_1k_db = 48.822, psrr_10_db = 48.789, psrr_10k_db = 49.006, psrr_100k_db = 21.89 | psrr_1k_db (psrr_1k, at least 40 dB): met on the schematic<br>psrr_1k_db (psrr_1k_fast_hot_low_supply, at least 40 dB): met on the schematic (row set at fast only, not binding here)<br>no row here for gain_1k, psrr_10, psrr_10k, psrr_100k, psrr_10_db, psrr_10k_db, psrr_100k_db |
+| psrr | fast and hot at low supply | fast vdd=1.14<br>fast temp=85 vdd=1.14 | 11 | gain_1k = -45.566, psrr_10 = 45.559, psrr_10k = 46.094, psrr_100k = 25.841, psrr_1k_db = 45.566, psrr_10_db = 45.559, psrr_10k_db = 46.094, psrr_100k_db = 25.841 | psrr_1k_db (psrr_1k, at least 40 dB): met on the schematic<br>psrr_1k_db (psrr_1k_fast_hot_low_supply, at least 40 dB): met on the schematic<br>no row here for gain_1k, psrr_10, psrr_10k, psrr_100k, psrr_10_db, psrr_10k_db, psrr_100k_db |
+| psrr | slow transistors, bcs passives | cross_slow<br>cross_slow temp=85 vdd=1.14 | 12 | gain_1k = -41.618, psrr_10 = 41.601, psrr_10k = 43.395, psrr_100k = 25.168, psrr_1k_db = 41.618, psrr_10_db = 41.601, psrr_10k_db = 43.395, psrr_100k_db = 25.168 | psrr_1k_db (psrr_1k, at least 40 dB): met on the schematic<br>psrr_1k_db (psrr_1k_fast_hot_low_supply, at least 40 dB): met on the schematic (row set at fast only, not binding here)<br>no row here for gain_1k, psrr_10, psrr_10k, psrr_100k, psrr_10_db, psrr_10k_db, psrr_100k_db |
+| psrr | fast transistors, wcs passives | cross_fast<br>cross_fast temp=85 vdd=1.14 | 8 | gain_1k = -50.268, psrr_10 = 50.274, psrr_10k = 47.836, psrr_100k = 22.343, psrr_1k_db = 50.268, psrr_10_db = 50.274, psrr_10k_db = 47.836, psrr_100k_db = 22.343 | psrr_1k_db (psrr_1k, at least 40 dB): met on the schematic<br>psrr_1k_db (psrr_1k_fast_hot_low_supply, at least 40 dB): met on the schematic (row set at fast only, not binding here)<br>no row here for gain_1k, psrr_10, psrr_10k, psrr_100k, psrr_10_db, psrr_10k_db, psrr_100k_db |
+| startup | slow and cold | slow | 16 | vfinal_ramp = 0.60143, vfinal_pd = 0.60143, vpeak_ramp = 0.60222, vpeak_pd = 0.60207, ramp_ready = 2.4637e-05, pd_ready = 0.00017837, settle_us = 40.615, fine_us = 76.015, peak_pct = 0.13035 | settle_us (startup, at most 100 us): met on the schematic<br>fine_us (startup_settled_for_trim, at most 150 us): met on the schematic<br>peak_pct (startup_peak, at most 10 %): met on the schematic<br>no row here for vfinal_ramp, vfinal_pd, vpeak_ramp, vpeak_pd, ramp_ready, pd_ready |
+| startup | fast and hot at low supply | fast vdd=1.14 | 14 | vfinal_ramp = 0.59894, vfinal_pd = 0.59894, vpeak_ramp = 0.60315, vpeak_pd = 0.60313, ramp_ready = 1.9632e-05, pd_ready = 0.00017702, settle_us = 27.009, fine_us = 49.009, peak_pct = 0.70198 | settle_us (startup, at most 100 us): met on the schematic<br>fine_us (startup_settled_for_trim, at most 150 us): met on the schematic<br>peak_pct (startup_peak, at most 10 %): met on the schematic<br>no row here for vfinal_ramp, vfinal_pd, vpeak_ramp, vpeak_pd, ramp_ready, pd_ready |
+| startup | slow transistors, bcs passives | cross_slow | 17 | vfinal_ramp = 0.60726, vfinal_pd = 0.60726, vpeak_ramp = 0.6088, vpeak_pd = 0.60864, ramp_ready = 1.8716e-05, pd_ready = 0.00017552, settle_us = 26.73, fine_us = 47.23, peak_pct = 0.25375 | settle_us (startup, at most 100 us): met on the schematic<br>fine_us (startup_settled_for_trim, at most 150 us): met on the schematic<br>peak_pct (startup_peak, at most 10 %): met on the schematic<br>no row here for vfinal_ramp, vfinal_pd, vpeak_ramp, vpeak_pd, ramp_ready, pd_ready |
+| startup | fast transistors, wcs passives | cross_fast | 16 | vfinal_ramp = 0.59152, vfinal_pd = 0.59152, vpeak_ramp = 0.59255, vpeak_pd = 0.59246, ramp_ready = 2.1162e-05, pd_ready = 0.00017787, settle_us = 37.031, fine_us = 73.331, peak_pct = 0.17352 | settle_us (startup, at most 100 us): met on the schematic<br>fine_us (startup_settled_for_trim, at most 150 us): met on the schematic<br>peak_pct (startup_peak, at most 10 %): met on the schematic<br>no row here for vfinal_ramp, vfinal_pd, vpeak_ramp, vpeak_pd, ramp_ready, pd_ready |
+| startup_pd | slow and cold | slow | 10 | vfinal = 0.60143, vpeak = 0.6022, ready_pd = 1.0229e-06, ready_rise = 7.6831e-05, settle_us = 33.811, fine_us = 69.011, peak_pct = 0.12786 | settle_us (startup_from_power_down, at most 100 us): met on the schematic<br>fine_us (startup_from_power_down_settled_for_trim, at most 150 us): met on the schematic<br>peak_pct (startup_from_power_down_peak, at most 10 %): met on the schematic<br>no row here for vfinal, vpeak, ready_pd, ready_rise |
+| startup_pd | fast and hot at low supply | fast vdd=1.14 | 9 | vfinal = 0.59894, vpeak = 0.60315, ready_pd = 3.2063e-05, ready_rise = 7.2617e-05, settle_us = 20.998, fine_us = 42.998, peak_pct = 0.70195 | settle_us (startup_from_power_down, at most 100 us): met on the schematic<br>fine_us (startup_from_power_down_settled_for_trim, at most 150 us): met on the schematic<br>peak_pct (startup_from_power_down_peak, at most 10 %): met on the schematic<br>no row here for vfinal, vpeak, ready_pd, ready_rise |
+| startup_pd | slow transistors, bcs passives | cross_slow | 14 | vfinal = 0.60726, vpeak = 0.60879, ready_pd = 2.7959e-06, ready_rise = 7.1323e-05, settle_us = 20.354, fine_us = 40.754, peak_pct = 0.25225 | settle_us (startup_from_power_down, at most 100 us): met on the schematic<br>fine_us (startup_from_power_down_settled_for_trim, at most 150 us): met on the schematic<br>peak_pct (startup_from_power_down_peak, at most 10 %): met on the schematic<br>no row here for vfinal, vpeak, ready_pd, ready_rise |
+| startup_pd | fast transistors, wcs passives | cross_fast | 13 | vfinal = 0.59152, vpeak = 0.59254, ready_pd = 1.6495e-05, ready_rise = 7.3817e-05, settle_us = 30.666, fine_us = 66.766, peak_pct = 0.17141 | settle_us (startup_from_power_down, at most 100 us): met on the schematic<br>fine_us (startup_from_power_down_settled_for_trim, at most 150 us): met on the schematic<br>peak_pct (startup_from_power_down_peak, at most 10 %): met on the schematic<br>no row here for vfinal, vpeak, ready_pd, ready_rise |
+| tc | slow and cold | slow | 11 | code = 13, vref_27 = 0.59959, tc_ppm = 17.61 | tc_ppm (tc_box, at most 100 ppm/C): met on the schematic<br>tc_ppm (tc_box_tt, at most 60 ppm/C): met on the schematic (row set at tt only, not binding here)<br>tc_ppm (tc_box_tt_stretch, at most 40 ppm/C): met on the schematic (stretch)<br>no row here for code, vref_27 |
+| tc | fast and hot at low supply | fast vdd=1.14 | 8 | code = 15, vref_27 = 0.60044, tc_ppm = 26.089 | tc_ppm (tc_box, at most 100 ppm/C): met on the schematic<br>tc_ppm (tc_box_tt, at most 60 ppm/C): met on the schematic (row set at tt only, not binding here)<br>tc_ppm (tc_box_tt_stretch, at most 40 ppm/C): met on the schematic (stretch)<br>no row here for code, vref_27 |
+| tc | slow transistors, bcs passives | cross_slow | 15 | code = 11, vref_27 = 0.60048, tc_ppm = 16.13 | tc_ppm (tc_box, at most 100 ppm/C): met on the schematic<br>tc_ppm (tc_box_tt, at most 60 ppm/C): met on the schematic (row set at tt only, not binding here)<br>tc_ppm (tc_box_tt_stretch, at most 40 ppm/C): met on the schematic (stretch)<br>no row here for code, vref_27 |
+| tc | fast transistors, wcs passives | cross_fast | 17 | code = 19, vref_27 = 0.59964, tc_ppm = 19.016 | tc_ppm (tc_box, at most 100 ppm/C): met on the schematic<br>tc_ppm (tc_box_tt, at most 60 ppm/C): met on the schematic (row set at tt only, not binding here)<br>tc_ppm (tc_box_tt_stretch, at most 40 ppm/C): met on the schematic (stretch)<br>no row here for code, vref_27 |
+| trim | slow and cold | slow temp=27 | 49 | done = 0.00042005, vout = 0.59959, bit0 = 1.14, bit1 = 3.4529e-09, bit2 = 1.14, bit3 = 1.14, bit4 = 3.4529e-09, vref = 0.59959, code = 13, done_us = 305.05 | vref (vref_trimmed_tt, at least 0.597, at most 0.603 V): met on the schematic (row set at tt only, not binding here)<br>vref (vref_trimmed, at least 0.597, at most 0.603 V): met on the schematic<br>no row here for done, vout, bit0, bit1, bit2, bit3, bit4, code, done_us |
+| trim | fast and hot at low supply | fast temp=27 vdd=1.14 | 50 | done = 0.00042005, vout = 0.60045, bit0 = 1.14, bit1 = 1.14, bit2 = 1.14, bit3 = 1.14, bit4 = 3.6847e-08, vref = 0.60045, code = 15, done_us = 305.05 | vref (vref_trimmed_tt, at least 0.597, at most 0.603 V): met on the schematic (row set at tt only, not binding here)<br>vref (vref_trimmed, at least 0.597, at most 0.603 V): met on the schematic<br>no row here for done, vout, bit0, bit1, bit2, bit3, bit4, code, done_us |
+| trim | slow transistors, bcs passives | cross_slow temp=27 | 51 | done = 0.00042005, vout = 0.60048, bit0 = 1.32, bit1 = 1.32, bit2 = 5.9358e-09, bit3 = 1.32, bit4 = 5.9358e-09, vref = 0.60048, code = 11, done_us = 305.05 | vref (vref_trimmed_tt, at least 0.597, at most 0.603 V): met on the schematic (row set at tt only, not binding here)<br>vref (vref_trimmed, at least 0.597, at most 0.603 V): met on the schematic<br>no row here for done, vout, bit0, bit1, bit2, bit3, bit4, code, done_us |
+| trim | fast transistors, wcs passives | cross_fast temp=27 | 48 | done = 0.00042005, vout = 0.59965, bit0 = 1.14, bit1 = 1.14, bit2 = 3.6849e-08, bit3 = 3.6849e-08, bit4 = 1.14, vref = 0.59965, code = 19, done_us = 305.05 | vref (vref_trimmed_tt, at least 0.597, at most 0.603 V): met on the schematic (row set at tt only, not binding here)<br>vref (vref_trimmed, at least 0.597, at most 0.603 V): met on the schematic<br>no row here for done, vout, bit0, bit1, bit2, bit3, bit4, code, done_us |
 
-32 runs, 10.4 CPU-min in all, 8 failed or missed a row.
+32 runs, 8.1 CPU-min in all, 0 failed or missed a row.

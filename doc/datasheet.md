@@ -1,6 +1,6 @@
 # Sorva datasheet
 
-Sorva is a 600 mV bandgap reference hard macro on IHP SG13G2. A Banba current-mode core with npn13G2 diodes in a 1:8 ratio makes a current that is flat in temperature, and a copy of that current through the output resistor sets VREF, so the output needs no buffer. It drives 2 pF and no DC current, draws 4.7 uA at typical, and is trimmed once at 27 C to within 3 mV. The trim code is found on chip by a successive-approximation search against a tester-forced target, read out, and applied from fuses on the static TRIM pins from then on.
+Sorva is a 600 mV bandgap reference hard macro on IHP SG13G2. A Banba current-mode core with npn13G2 diodes in a 1:8 ratio makes a current that is flat in temperature, and a copy of that current through the output resistor sets VREF, so the output needs no buffer. It drives 2 pF and no DC current, draws 4.5 uA at typical, and is trimmed once at 27 C to within 3 mV. The trim code is found on chip by a successive-approximation search against a tester-forced target, read out, and applied from fuses on the static TRIM pins from then on.
 
 ## Pins
 
@@ -18,9 +18,9 @@ Sorva is a 600 mV bandgap reference hard macro on IHP SG13G2. A Banba current-mo
 
 ## Operation
 
-With PD low the core starts by itself once VDD rises. A start-up leg pulls the mirror gates low until the diodes conduct and the core carries 62 to 90 % of its final current, then releases and stays off. VREF is within 1 % of its final value 41 us after the start of a 10 us supply ramp at every corner and within 0.1 mV after 75 us. The same holds after PD falls, whether PD was raised after power-up or held high through the ramp. In power-down a transmission gate isolates the amplifier's bias low-pass, which keeps its level for the restart and draws no current.
+With PD low the core starts by itself once VDD rises. A start-up leg pulls the mirror gates low with 0.24 to 0.48 uA until the diodes conduct and the core carries most of its final current, then releases and stays off. While the leg pulls, the amplifier's bias follows the mirror gates directly, past its low-pass, and the second stage's gate is held through 240 kOhm at the level of a replica of the second stage, so the amplifier already holds the core near its final current when the leg lets go and nothing steps onto the mirror gates at release. VREF is within 1 % of its final value 41 us after the start of a 10 us supply ramp at every corner and within 0.1 mV after 76 us. The same holds after PD falls, whether PD was raised after power-up or held high through the ramp, and after supply ramps from 1 us to 1 ms. In power-down the start-up detector is held high, so every release of PD goes through the leg, and a transmission gate isolates the amplifier's bias low-pass, which draws no current.
 
-VREF overshoots during start-up. The amplifier's second stage is parked at VDD while its bias is absent, and when it leaves the park it drives the core to up to twice its final current. VREF then rises to 0.72 to 0.99 V (34 to 64 % above final over the corners and the start-up crossings) for a few microseconds before it settles, after the ramp and after every fall of PD, as the start-up plot below shows. A block that VREF feeds must tolerate this until the repair of the amplifier lands. The rows that limit the overshoot to 10 % are on the pending list.
+VREF rises at most 0.7 % above its final value after a 10 us ramp and after PD falls, over the corners, the start-up crossings and their mismatch samples, at most 2.8 % during a 1 ms ramp at slow, where the core follows the supply below 1 V, and at most 0.9 % after any release of a train of PD pulses from 1 us to 5 ms, as the start-up plot below shows. When PD rises, VREF rises by 13 mV for about 100 ns before it falls.
 
 The code on TRIM[4:0] moves VREF in steps of 1.9 mV at tt (1.6 mV at res wcs, 2.5 mV at res bcs). The design centre is code 14, which the typical corner trims to. The pins are static, and a change of code settles to 0.1 mV within half a trim clock.
 
@@ -66,56 +66,60 @@ The reset test (`signoff sim signoff/sorva.toml fsm_reset --corner tt`, unknowns
 
 ## Trim range
 
-The untrimmed VREF at code 14 has a sigma of 5.74 mV over 30 mismatch samples at tt on the extracted core, in the `.ci/run` of the next section. The budget from one-point sensitivities on the schematic (`make budget`) is 6.52 mV, led by Q1 (4.86 mV), the amplifier's offset (2.34 mV) and the mirror (2.06 mV). The nominal code and the reach at each corner are below, with the reach in units of the budgeted sigma. The LSB and the codes come from the ladder and trim benches of the same run.
+The untrimmed VREF at code 14 has a sigma of 8.62 mV over 30 mismatch samples at tt on the extracted core, in the `.ci/run` of the next section, against the own row's 7 mV, which stands on the pending list. The budget from one-point sensitivities on the schematic (`make budget`) is 6.54 mV, led by Q1 (4.86 mV), the amplifier's offset (2.34 mV) and the mirror (2.06 mV). The nominal code and the reach at each corner are below, with the reach in units of the budgeted sigma. The LSB and the codes come from the ladder and trim benches of the same run. The extracted netlist lists its devices in the extractor's order, so each change of the drawn core hands the mismatch draws to other devices. The last layout's 30 draws gave 5.74 mV, 120 samples of that layout give 6.51 mV and 119 samples of this one 7.23 mV, while the schematic, whose draws did not move, gives 5.97 and 5.93 mV over 30 samples before and after the start-up change. A 30-sample sigma carries about 0.9 mV.
 
 | Corner | Nominal code | LSB | Reach to code 0 | Reach to code 31 | Codes over 10 samples | VREF after trim over 10 samples |
 |---|---|---|---|---|---|---|
-| tt | 14 | 1.87 mV | 4.0 sigma | 4.9 sigma | 9 to 20 | 599.15 to 601.08 mV |
-| slow | 13 | 1.56 mV | 3.1 sigma | 4.3 sigma | 8 to 20 | 599.02 to 600.91 mV |
-| fast | 15 | 2.54 mV | 5.8 sigma | 6.2 sigma | 10 to 20 | 598.78 to 601.54 mV |
-| cross_slow | 11 | 2.25 mV | 3.8 sigma | 6.9 sigma | 7 to 16 | 599.26 to 600.99 mV |
-| cross_fast | 19 | 1.63 mV | 4.7 sigma | 3.0 sigma | 13 to 26 | 599.47 to 600.88 mV |
+| tt | 14 | 1.87 mV | 4.0 sigma | 4.9 sigma | 8 to 21 | 599.29 to 600.54 mV |
+| slow | 13 | 1.56 mV | 3.1 sigma | 4.3 sigma | 7 to 21 | 599.10 to 600.83 mV |
+| fast | 15 | 2.54 mV | 5.8 sigma | 6.2 sigma | 10 to 21 | 598.90 to 600.72 mV |
+| cross_slow | 11 | 2.25 mV | 3.8 sigma | 6.9 sigma | 6 to 17 | 598.87 to 600.97 mV |
+| cross_fast | 19 | 1.63 mV | 4.7 sigma | 3.0 sigma | 12 to 28 | 599.32 to 600.98 mV |
 
-The trim error is half an LSB at res bcs (1.27 mV), 3 sigma of the comparator's offset and noise and of VREF's own noise in root sum of squares (1.36 mV at fast), four closed switches at the leg current (0.16 mV) and settling (0.1 mV), 2.89 mV in all against 3 mV. The comparator noise (24, 21 and 30 uV at tt, slow and fast) and VREF's noise (234 uV rms from 10 Hz to 100 kHz at fast, see Supply rejection, noise and power-down) are estimates from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The trim error is half an LSB at res bcs (1.27 mV), 3 sigma of the comparator's offset and noise and of VREF's own noise in root sum of squares (1.37 mV at fast), four closed switches at the leg current (0.16 mV) and settling (0.1 mV), 2.90 mV in all against 3 mV. The comparator noise (24, 21 and 30 uV at tt, slow and fast) and VREF's noise (235 uV rms from 10 Hz to 100 kHz at fast, see Supply rejection, noise and power-down) are estimates from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Characteristics
 
-The figures are from one run of `.ci/run` on a clean clone (`signoff run signoff/sorva.toml`, SIGNOFF OPEN). The core (`sorva_bgr`: core, amplifier and ladder) is simulated from its extracted layout with capacitance, the start-up block and comparator from their transistor netlists, and the trim logic as RTL in ngspice. Mismatch rows give the range over the samples. The source column says where each figure comes from: extracted (the drawn core in the circuit), schematic (the comparator bench, which contains no part of the drawn core), model (the chip-level model in Icarus), RTL, or routed logic (the stock flow's result timed by OpenSTA).
+The figures are from one run of `.ci/run` on a clean clone (`signoff run signoff/sorva.toml`, SIGNOFF OPEN, with the untrimmed sigma on the pending list). The core (`sorva_bgr`: core, amplifier and ladder) is simulated from its extracted layout with capacitance, the start-up block and comparator from their transistor netlists, and the trim logic as RTL in ngspice. Mismatch rows give the range over the samples. The source column says where each figure comes from: extracted (the drawn core in the circuit), schematic (the comparator bench, which contains no part of the drawn core), model (the chip-level model in Icarus), RTL, or routed logic (the stock flow's result timed by OpenSTA).
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| VREF after trim at 27 C | 597 to 603 mV | 599.90 mV (code 14) | 599.95 mV (code 13) | 600.98 mV (code 15) | extracted |
-| VREF after trim, 10 mismatch samples | 597 to 603 mV | 599.15 to 601.08 mV | 599.02 to 600.91 mV | 598.78 to 601.54 mV | extracted |
-| Box TC, 0 to 85 C | 100 ppm/C (60 at tt) | 1.8 ppm/C | 16.7 ppm/C | 38.5 ppm/C | extracted |
-| Supply current, comparator idle | 9 uA at tt (5 uA stretch) | 4.70 uA | | | extracted |
-| PSRR at 1 kHz | 40 dB | 59.0 dB | 69.0 dB | 54.5 dB | extracted |
-| Loop phase margin | 55 deg | 72.3 deg | 72.6 deg | 72.3 deg | extracted |
-| Start-up to 1 %, ramp and power-down | 100 us | 30.2 us | 40.0 us | 20.8 us | extracted |
-| Start-up, 5 mismatch samples | 100 us | | 40.0 to 40.4 us | 19.5 to 20.9 us | extracted |
-| Settling to 0.1 mV before the first trim decision | 150 us | 47.7 us | 74.1 us | 37.7 us | extracted |
-| Start-up to 1 % from the fall of PD, PD held high through the ramp | 100 us | 20.8 us | 31.8 us | 12.8 us | extracted |
-| Settling to 0.1 mV from the fall of PD, PD held high through the ramp | 150 us | 43.3 us | 67.6 us | 25.3 us | extracted |
-| VREF overshoot after the ramp and after power-down | 10 % (own row, missed) | 45.8 % | 39.8 % | 53.0 % | extracted |
-| VREF overshoot with PD held high through the ramp | 10 % (own row, missed) | 45.2 % | 39.2 % | 52.5 % | extracted |
-| Untrimmed VREF sigma, 30 samples | 7 mV (own row) | 5.74 mV | | | extracted |
+| VREF after trim at 27 C | 597 to 603 mV | 599.55 mV (code 14) | 599.59 mV (code 13) | 600.55 mV (code 15) | extracted |
+| VREF after trim, 10 mismatch samples | 597 to 603 mV | 599.29 to 600.54 mV | 599.10 to 600.83 mV | 598.90 to 600.72 mV | extracted |
+| Box TC, 0 to 85 C | 100 ppm/C (60 at tt) | 1.3 ppm/C | 17.6 ppm/C | 39.2 ppm/C | extracted |
+| Supply current, comparator idle | 9 uA at tt (5 uA stretch) | 4.51 uA | | | extracted |
+| PSRR at 1 kHz | 40 dB | 66.1 dB | 57.4 dB | 57.6 dB | extracted |
+| Loop phase margin | 55 deg | 71.3 deg | 71.4 deg | 71.7 deg | extracted |
+| Start-up to 1 %, ramp and power-down | 100 us | 32.0 us | 40.6 us | 24.6 us | extracted |
+| Start-up, 5 mismatch samples | 100 us | | 39.6 to 43.0 us | 24.1 to 25.6 us | extracted |
+| Settling to 0.1 mV before the first trim decision | 150 us | 60.6 us | 76.0 us | 46.3 us | extracted |
+| Start-up to 1 % from the fall of PD, PD held high through the ramp | 100 us | 25.6 us | 33.8 us | 18.6 us | extracted |
+| Settling to 0.1 mV from the fall of PD, PD held high through the ramp | 150 us | 54.1 us | 69.0 us | 40.2 us | extracted |
+| VREF overshoot after the ramp and after power-down | 10 % (own row) | 0.22 % | 0.13 % | 0.63 % | extracted |
+| VREF overshoot with PD held high through the ramp | 10 % (own row) | 0.22 % | 0.13 % | 0.63 % | extracted |
+| VREF overshoot after ramps of 1 us, 100 us and 1 ms | 10 % (own row) | 0.22, 0.13 and 0 % | 0.13, 0.14 and 2.82 % | 0.64, 0.17 and 0 % | extracted |
+| Settling to 1 % from the end of those ramps | 100 us (own row) | 24.9, 0 and 0 us | 33.2, 8.7 and 0 us | 17.8, 0 and 0 us | extracted |
+| VREF overshoot after every release of ten PD pulses of 1 us to 5 ms | 10 % (own row) | 0.49 % | 0.31 % | 0.91 % | extracted |
+| Settling to 1 mV after those releases, where PD then stays low for 100 us or more | 100 us (own row) | 32.7 us | 37.6 us | 27.2 us | extracted |
+| Untrimmed VREF sigma, 30 samples | 7 mV (own row, missed) | 8.62 mV | | | extracted |
 | Comparator offset sigma, 20 samples | 0.5 mV | 0.32 mV | 0.29 mV | 0.39 mV | schematic |
 | Comparator input-referred noise, estimate | 88 uV | 23.7 uV | 21.1 uV | 29.9 uV | schematic |
 | Ladder switch resistance | 40 Ohm | 22.9 Ohm | 19.5 Ohm | 31.0 Ohm | extracted |
 | Step from code 15 to 16 | 0.8 to 1.2 LSB | 1.04 LSB | 1.05 LSB | 0.92 LSB | extracted |
-| Line regulation, VDD 1.14 to 1.32 V, code 14 | 10 mV/V (own row) | 1.15 mV/V | 0.65 mV/V | 3.35 mV/V | extracted |
-| Model VREF against the transistors, 0 to 85 C | 1.5 mV at tt | 0.10 mV | | | model against extracted |
-| VREF after the model's own trim at 27 C | 597 to 603 mV at tt (own row) | 599.94 mV (code 14) | | | model |
+| Line regulation, VDD 1.14 to 1.32 V, code 14 | 10 mV/V (own row) | 0.24 mV/V | -0.70 mV/V | 2.87 mV/V | extracted |
+| Model VREF against the transistors, 0 to 85 C | 1.5 mV at tt | 0.08 mV | | | model against extracted |
+| VREF after the model's own trim at 27 C | 597 to 603 mV at tt (own row) | 599.58 mV (code 14) | | | model |
 | Trim logic testbench, failures | 0 | 0 of 41 cases | | | RTL and model |
 | Reset test, unknown outputs | 0 | 0 in six orders | | | RTL |
 | Setup slack of the routed logic, slow and fast Liberty, 5 % derate | 0 ns or more | 998.98 ns | | | routed logic |
 | Hold slack of the routed logic, slow and fast Liberty, 5 % derate | 0 ns or more | 0.124 ns | | | routed logic |
 | Routing and antenna violations of the routed logic | 0 | 0 | | | routed logic |
 
-At the passives-against-transistors corners the trim gives 600.76 mV (code 11, cross_slow) and 600.35 mV (code 19, cross_fast), the box TC 16.6 and 15.0 ppm/C, PSRR 63.4 and 52.5 dB, and the phase margin 70.7 and 74.3 degrees. With fast transistors at 85 C and 1.14 V the PSRR is 44.7 dB. Start-up was also run at the crossings of the corners, 5 mismatch samples at 1.14 V and at 1.32 V each. With slow transistors at 85 C it settles in 36.8 to 38.4 us, and with fast transistors at 0 C in 18.2 to 19.0 us. With PD held high through the ramp, the same crossings settle in 28.8 to 30.5 us and 13.8 to 14.0 us after PD falls. The supply current includes 8.6 nA of logic cell leakage, an estimate from the kit's Liberty, because the logic runs as RTL.
+At the passives-against-transistors corners the trim gives 600.48 mV (code 11, cross_slow) and 599.65 mV (code 19, cross_fast), the box TC 16.1 and 19.0 ppm/C, PSRR 67.4 and 62.7 dB, and the phase margin 69.9 and 72.9 degrees. With fast transistors at 85 C and 1.14 V the PSRR is 45.6 dB. Start-up was also run at the crossings of the corners, 5 mismatch samples at 1.14 V and at 1.32 V each. With slow transistors at 85 C it settles in 35.2 to 41.8 us with an overshoot of 0.54 to 0.73 %, and with fast transistors at 0 C in 25.3 to 29.2 us with 0.09 to 0.13 %. With PD held high through the ramp, the same crossings settle in 29.2 to 35.8 us and 19.0 to 22.7 us after PD falls. The PD pulse train gives at most 0.45 and 0.36 % and settles within 24.2 and 40.4 us at cross_slow and cross_fast. The supply current includes 8.6 nA of logic cell leakage, an estimate from the kit's Liberty, because the logic runs as RTL.
 
-On the schematic of the core the box TC is 1.3, 17.8 and 37.4 ppm/C, the PSRR 59.0, 69.1 and 54.3 dB and the phase margin 77.2, 77.3 and 76.9 degrees at tt, slow and fast (`signoff sim signoff/sorva.toml BENCH --schematic --samples 0`). The extracted wiring costs about 5 degrees of phase margin.
+On the schematic of the core the box TC is 0.7, 18.8 and 38.2 ppm/C, the PSRR 72.4, 57.9 and 57.7 dB and the phase margin 76.4, 76.4 and 76.4 degrees at tt, slow and fast (`signoff sim signoff/sorva.toml BENCH --schematic --samples 0`). The extracted wiring costs about 5 degrees of phase margin.
 
-The run took 81 CPU-min (4821 s of user time and 51 s of system time) and 11.4 min on 8 cores, of which the 55 trim runs take most. One trim run at tt takes 78 s on one core. The noise and power-down benches have no row, so `signoff run` leaves them out, and their figures below come from `signoff sim` runs of their own.
+The run took 95 CPU-min (5670 s of user time and 56 s of system time) and 13.1 min on 8 cores, of which the 55 trim runs take most. One trim run at tt took 72 s in that run. The noise and power-down benches have no row, so `signoff run` leaves them out, and their figures below come from `signoff sim` runs of their own.
 
 ## Supply rejection, noise and power-down
 
@@ -123,27 +127,27 @@ Each figure below comes from `signoff sim signoff/sorva.toml BENCH --corner CORN
 
 | Figure | tt | slow | fast | cross_slow | cross_fast | Bench |
 |---|---|---|---|---|---|---|
-| VREF change, VDD 1.14 to 1.32 V | 0.21 mV | 0.12 mV | 0.60 mV | 0.11 mV | 0.54 mV | line |
-| Line regulation, end to end | 1.15 mV/V | 0.65 mV/V | 3.35 mV/V | 0.58 mV/V | 2.98 mV/V | line |
-| PSRR at 10 Hz | 59.3 dB | 77.8 dB | 54.6 dB | | | psrr |
-| PSRR at 1 kHz | 59.0 dB | 69.0 dB | 54.5 dB | | | psrr |
-| PSRR at 10 kHz | 49.2 dB | 49.0 dB | 48.0 dB | | | psrr |
-| PSRR at 100 kHz | 24.8 dB | 23.8 dB | 25.8 dB | | | psrr |
-| Power-down current, transistors | 7.9 nA | 1.0 nA | 269 nA | 2.6 nA | 33.8 nA | idd_pd |
-| Power-down current with the logic estimate | 16.5 nA | 9.6 nA | 277 nA | 11.2 nA | 42.4 nA | idd_pd |
+| VREF change, VDD 1.14 to 1.32 V | 0.04 mV | -0.13 mV | 0.52 mV | 0.003 mV | 0.14 mV | line |
+| Line regulation, end to end | 0.24 mV/V | -0.70 mV/V | 2.87 mV/V | 0.02 mV/V | 0.79 mV/V | line |
+| PSRR at 10 Hz | 73.7 dB | 58.2 dB | 58.0 dB | | | psrr |
+| PSRR at 1 kHz | 66.1 dB | 57.4 dB | 57.6 dB | | | psrr |
+| PSRR at 10 kHz | 47.0 dB | 45.1 dB | 47.8 dB | | | psrr |
+| PSRR at 100 kHz | 23.9 dB | 22.7 dB | 25.3 dB | | | psrr |
+| Power-down current, transistors | 7.9 nA | 1.0 nA | 262 nA | 2.7 nA | 33.4 nA | idd_pd |
+| Power-down current with the logic estimate | 16.4 nA | 9.6 nA | 270 nA | 11.3 nA | 41.9 nA | idd_pd |
 
-In the curves of the same runs the rejection is least between 220 and 360 kHz (20.3 dB at tt, 21.0 dB at slow and 19.2 dB at fast). The line regulation is worst at fast and cross_fast, where the rejection falls at the low end of the supply (44.7 dB at 1 kHz with fast transistors at 85 C and 1.14 V). The trim logic runs as RTL in power-down too, so its share of the power-down current is the cell leakage estimate of 8.6 nA from the kit's typical Liberty at 25 C, added at every corner. It understates the logic's leakage at the hot corners.
+In the curves of the same runs the rejection is least between 180 and 320 kHz (20.1 dB at 251 kHz at tt, 20.7 dB at 178 kHz at slow and 19.0 dB at 316 kHz at fast). The line regulation is worst at fast, where the rejection falls at the low end of the supply (45.6 dB at 1 kHz with fast transistors at 85 C and 1.14 V). The trim logic runs as RTL in power-down too, so its share of the power-down current is the cell leakage estimate of 8.6 nA from the kit's typical Liberty at 25 C, added at every corner. It understates the logic's leakage at the hot corners.
 
 The output noise at tt is below, from `.noise` on VREF with the 2 pF load (`signoff sim signoff/sorva.toml noise --corner tt --samples 0`). The kit's rhigh and rppd, which make every resistor of the core, give their thermal noise in `.noise`, as the unit test of resistor noise checks against 4kTR. The bands are integrated over the density on a grid of 20 points a decade.
 
 | Figure | tt |
 |---|---|
-| Noise density at 10 Hz | 11990 nV/sqrt(Hz) |
-| Noise density at 1 kHz | 1396 nV/sqrt(Hz) |
-| Integrated noise, 0.1 to 10 Hz | 81.3 uV rms |
-| Integrated noise, 10 Hz to 100 kHz | 226 uV rms |
+| Noise density at 10 Hz | 12013 nV/sqrt(Hz) |
+| Noise density at 1 kHz | 1399 nV/sqrt(Hz) |
+| Integrated noise, 0.1 to 10 Hz | 81.5 uV rms |
+| Integrated noise, 10 Hz to 100 kHz | 228 uV rms |
 
-At slow and fast the same bench gives 81.4 and 84.6 uV rms from 0.1 to 10 Hz, and 224 and 234 uV rms from 10 Hz to 100 kHz. The density is still 440 nV/sqrt(Hz) at 100 kHz.
+At slow and fast the same bench gives 81.6 and 84.8 uV rms from 0.1 to 10 Hz, and 226 and 235 uV rms from 10 Hz to 100 kHz. The density is still 450 nV/sqrt(Hz) at 100 kHz.
 
 ## Chip-level model
 
@@ -162,10 +166,10 @@ The model takes its parameters from block simulations at the corner that the `mo
 
 | Parameter | Taken from | Value at tt |
 |---|---|---|
-| VBE27, VG0, eta | va of the running core at code 14, at 0, 42.5 and 85 C, solved exactly | 586.55 mV, 1.0018 V, 1.767 |
+| VBE27, VG0, eta | va of the running core at code 14, at 0, 42.5 and 85 C, solved exactly | 586.46 mV, 1.0015 V, 1.771 |
 | N | diode-connected npn13G2 on Q2's node over those on Q1's, counted in the netlist | 8 |
-| n27, alpha | va less Q2's node over VT ln N, fitted linear | 1.0163, 1.40e-4 /C |
-| Vos | vb less va, mean of the three points | 0.122 mV |
+| n27, alpha | va less Q2's node over VT ln N, fitted linear | 1.0152, 1.45e-4 /C |
+| Vos | vb less va, mean of the three points | 0.120 mV |
 | R2 | 0.2 V forced on va in power-down, where Q1 does not conduct, with every node shunted by 10 TOhm | 1.102 MOhm, -2118 ppm/C |
 | R3, Ru, Rh | 1 uA into VREF in power-down, at codes 0 and 31 and with the half unit shorted | 605.1 kOhm, 1991.8 Ohm, 971.4 Ohm |
 | R1 | vb less Q2's node over the leg current less vb/R2, the leg current read as VREF over Rout at code 14 | 132.4 kOhm, -2104 ppm/C |
@@ -178,11 +182,11 @@ The `model` bench runs the trim logic and the model in Icarus through a producti
 | Figure | Model | Transistors, extracted core |
 |---|---|---|
 | Code found at 27 C | 14 | 14 (tc bench) |
-| VREF at 27 C | 599.94 mV | 599.89 mV |
-| Box TC, 0 to 85 C | 2.2 ppm/C | 1.8 ppm/C |
-| Largest difference, 0 to 85 C | 0.10 mV (row model_agreement, at most 1.5 mV) | |
+| VREF at 27 C | 599.58 mV | 599.54 mV |
+| Box TC, 0 to 85 C | 1.9 ppm/C | 1.3 ppm/C |
+| Largest difference, 0 to 85 C | 0.08 mV (row model_agreement, at most 1.5 mV) | |
 
-The model's own trim is held to 597 to 603 mV by a row of the project's own, model_vref_trimmed. A planted fault that types the width of the preamplifier's second input device as 46 um instead of 64 um moves the model's comparator offset to -19.2 mV, and the model then trims to code 4 and 581.09 mV. The transistor trim bench on the same fault also stops at code 4, at 581.21 mV (`signoff sim signoff/sorva.toml trim --corner tt` on a patched copy).
+The model's own trim is held to 597 to 603 mV by a row of the project's own, model_vref_trimmed. A planted fault that types the width of the preamplifier's second input device as 46 um instead of 64 um moves the model's comparator offset to -19.2 mV, and the model then trims to code 4 and 580.74 mV. The transistor trim bench on the same fault also stops at code 4, at 580.87 mV (`signoff sim signoff/sorva.toml trim --corner tt` on a patched copy).
 
 ## Plots
 
@@ -190,7 +194,7 @@ The plots are drawn by `make plots` from `signoff sim` runs at the plain corners
 
 ![VREF against temperature after a 27 C trim at tt, slow and fast](vref_temperature.png)
 
-![Start-up at tt from a 10 us ramp and after a power-down pulse](startup.png)
+![Start-up at tt from a 10 us ramp and after a power-down pulse, from `signoff sim signoff/sorva.toml startup --corner tt --samples 0`](startup.png)
 
 ![One trim search at tt: VREF, the ladder code, shift and TRIM_DONE](trim.png)
 
@@ -218,8 +222,8 @@ The core, amplifier and ladder are drawn as one cell, `sorva_bgr`, by `layout/so
 
 | Figure | Value |
 |---|---|
-| Size | 372.4 um by 285.3 um |
-| Area | 1.0624e5 um2 (0.106 mm2), sorva_bgr.area_um2 of the run |
+| Size | 374.0 um by 289.3 um |
+| Area | 1.0819e5 um2 (0.108 mm2), sorva_bgr.area_um2 of the run |
 
 ![The drawn core](layout.png)
 

@@ -136,7 +136,7 @@ The eight attempts above changed sizes and the park, and the peaks stayed at 33 
 
 | Option | Reasoning at one point | Taken |
 |---|---|---|
-| Bias low-pass bypassed while the leg pulls (attempt 6) | The bias then follows pg, so the amplifier is biased at release. But x is free: in power-down and during the pull it follows pg down through the Miller capacitor, and the first stage winds it toward VSS against the leg. At release the second stage at full drive throws pg to VDD, the core collapses and the leg pulls again. This windup is the relaxation seen after PD at cross_fast. | yes, with the hold |
+| Bias low-pass bypassed while the leg pulls (attempt 6) | The bias then follows pg, so the amplifier is biased at release. But x is free: in power-down and during the pull it follows pg down through the Miller capacitor, and the first stage winds it toward VSS against the leg. At release the second stage at full drive throws pg to VDD, the core collapses and the leg pulls again. This windup accounts for the relaxation seen after PD at cross_fast, which no run of the new sequence shows. | yes, with the hold |
 | x held near its working level instead of the rail | The step of x at release (0.35 V at tt, 0.27 V on pg) disappears if x already sits at the level where the second stage carries the sink's current. Holding x also stops the windup of the bypass. | yes |
 | The Miller capacitor's charge kept through power-down | Helps only after PD. After a supply ramp there is no charge to keep, and the ramp gives the largest peaks. | no |
 | ready gated on the amplifier's bias reaching a fraction of its final value | It delays the release, and while the leg still holds pg near VSS the core current keeps rising with VDD, so the peak during the pull grows. | no |
@@ -157,11 +157,15 @@ The first runs of the new sequence at every start-up crossing, not only those of
 
 The first full run on a clean clone missed three rows, each on a cause that the single-bench runs had not reached.
 
-- tc_box at cross_fast read 4972 ppm/C. The sweep's first point at 0 C was solved afresh: gmin and source stepping failed, the transient fallback ended at VREF 0.845 V, and the next points crept back to the right branch by 15 C. The solver reported singular nodes inside the hold resistor and at the replica, which after release were held only by a diode at zero current and by two off transistors. The replica is now held at VDD through a pmos while start is low, with its switch on the drain side, so no node of it floats. The same sweep then gives 19.0 ppm/C.
+- tc_box at cross_fast read 4972 ppm/C. The sweep's first point at 0 C was solved afresh: gmin and source stepping failed, the transient fallback ended at VREF 0.845 V, and the next points crept back to the right branch by 15 C. The solver reported a singular node inside the hold resistor, which after release hung between an off switch and a replica held only by its diode at zero current, with the replica's own switch node between two off transistors. The replica is now held at VDD through a pmos while start is low, with its switch on the drain side, so no node of it floats. The same sweep then gives 19.0 ppm/C.
 - startup_pd_cycling_peak at slow read 10.04 %, after a 10 us pulse. In power-down va falls and the start-up cascode's gate pulled det 0.35 V below VSS. The weak keeper needed over 10 us to bring det back, so after a short pulse ready rose at once, the leg never pulled, and the core restarted on the amplifier alone, with x free. det is now held high in power-down by a pmos, so every release goes through the leg. The peak at slow is 0.39 %. The same weak keeper let ready rise with VDD for the first 7 us of a 10 us ramp, before det had charged. A 150 fF capacitor from det to VDD now carries det up with the supply, and ready stays low until the leg releases.
 - untrimmed_sigma_budget had one sample (25) without an operating point. With the replica held it converges at 598.3 mV.
 
 The 1 ms ramp then stopped in the solver at tt and slow with 1 us steps, at the slow edge of ready. The ramp bench now takes steps of at most 200 ns, 22 s of CPU for the 1 ms ramp.
+
+## Temperature sweep ran on a wrong branch at cross_slow
+
+The second CI run, with the replica held, read 2791 ppm/C at cross_slow. Again gmin and source stepping failed at the sweep's first point (0 C), the transient fallback ended off the operating point, and this time the whole sweep stayed 7.5 mV below the VREF that the search had found at 27 C, with its first point at 0.735 V. At that point the drop across R1 was 78 mV against the 49 mV of VT ln 8 that va = vb requires, so the point does not satisfy the core's own equations. The other corners agree with their search within 1 uV. The tc deck now shunts every node by 100 TOhm (at most 13 fA at the supply), with which gmin stepping converges at cross_slow (at cross_fast one sweep still falls back to the transient and lands on the search's branch), and tc.py fails a run whose sweep, read at 27 C, lies more than 0.2 mV from the search's VREF, so a sweep on a wrong branch can no longer pass unseen.
 
 ## Power-down cycling stopped in the solver
 
