@@ -273,6 +273,11 @@ def execute(args):
     return run, best, history, global_report, nominal_first, robust_first
 
 
+def currents(measured):
+    return {"total": measured.get("idd"), "tail": measured.get("i_tail"), "stage": measured.get("i_stage"),
+            "bias": measured.get("i_bias")}
+
+
 def recheck(args):
     """The recorded design values, drawn on the current netlist and judged again by the oracle."""
     previous = json.loads(Path(args.result).read_text())
@@ -286,10 +291,7 @@ def recheck(args):
     document.update({
         "amplifier": result["devices"],
         "wire_loads_ff": dict(amp.WIRES),
-        "currents_ua": {
-            "total": measured.get("idd"), "tail": measured.get("i_tail"), "stage": measured.get("i_stage"),
-            "bias": measured.get("i_bias"),
-        },
+        "currents_ua": currents(measured),
         "oracle": {"feasible": result["feasible"], "checks": result["checks"]},
         "recheck": "the search's design values redrawn on the current netlist by `python3 -m sizing --recheck` "
                    "and judged again by the oracle; the search history below is the recorded one",
@@ -324,10 +326,7 @@ def result_document(run, best, history, global_report, nominal_first, robust_fir
             "legs": 3,
         },
         "design_values": {k: float(v) for k, v in values.items()},
-        "currents_ua": {
-            "total": measured.get("idd"), "tail": measured.get("i_tail"), "stage": measured.get("i_stage"),
-            "bias": measured.get("i_bias"),
-        },
+        "currents_ua": currents(measured),
         "targets": best["targets"],
         "relaxation_log": best["relax_log"],
         "coverage": best["coverage"],
