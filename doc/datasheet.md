@@ -18,9 +18,9 @@ Sorva is a 600 mV bandgap reference hard macro on IHP SG13G2. A Banba current-mo
 
 ## Operation
 
-With PD low the core starts by itself once VDD rises. A start-up leg pulls the mirror gates low with 0.24 to 0.48 uA until the diodes conduct and the core carries most of its final current, then releases and stays off. While the leg pulls, the amplifier's bias follows the mirror gates directly, past its low-pass, and the second stage's gate is held through 240 kOhm at the level of a replica of the second stage, so the amplifier already holds the core near its final current when the leg lets go and nothing steps onto the mirror gates at release. VREF is within 1 % of its final value 41 us after the start of a 10 us supply ramp at every corner and within 0.1 mV after 76 us. The same holds after PD falls, whether PD was raised after power-up or held high through the ramp, and after supply ramps from 1 us to 1 ms. In power-down the start-up detector is held high, so every release of PD goes through the leg, and a transmission gate isolates the amplifier's bias low-pass, which draws no current.
+With PD low the core starts by itself once VDD rises. A start-up leg pulls the mirror gates low with 0.24 to 0.48 uA (the pull-down alone at the five corners and at 0 and 85 C, in a deck run outside CI) until the diodes conduct and the core carries most of its final current, then releases and stays off. While the leg pulls, the amplifier's bias follows the mirror gates directly, past its low-pass, and the second stage's gate is held through 240 kOhm at the level of a replica of the second stage, so the amplifier already holds the core near its final current when the leg lets go and nothing steps onto the mirror gates at release. VREF is within 1 % of its final value 41 us after the start of a 10 us supply ramp at every corner and within 0.1 mV after 76 us. The same holds after PD falls, whether PD was raised after power-up or held high through the ramp, and after supply ramps from 1 us to 1 ms. In power-down the start-up detector is held high, so every release of PD goes through the leg, and a transmission gate isolates the amplifier's bias low-pass, which draws no current.
 
-VREF rises at most 0.7 % above its final value after a 10 us ramp and after PD falls, over the corners, the start-up crossings and their mismatch samples, at most 2.8 % during a 1 ms ramp at slow, where the core follows the supply below 1 V, and at most 0.9 % after any release of a train of PD pulses from 1 us to 5 ms, as the start-up plot below shows. When PD rises, VREF rises by 13 mV for about 100 ns before it falls.
+VREF rises at most 0.7 % above its final value after a 10 us ramp and after PD falls, over the corners, the start-up crossings and their mismatch samples, at most 2.8 % during a 1 ms ramp at slow, where the core follows the supply below 1 V, and at most 0.9 % after any release of a train of PD pulses from 1 us to 5 ms, as the start-up plot below shows. When PD rises, VREF rises by 13 mV for about 100 ns before it falls (the same startup run at tt that draws the plot).
 
 The code on TRIM[4:0] moves VREF in steps of 1.9 mV at tt (1.6 mV at res wcs, 2.5 mV at res bcs). The design centre is code 14, which the typical corner trims to. The pins are static, and a change of code settles to 0.1 mV within half a trim clock.
 

@@ -163,6 +163,10 @@ The first full run on a clean clone missed three rows, each on a cause that the 
 
 The 1 ms ramp then stopped in the solver at tt and slow with 1 us steps, at the slow edge of ready. The ramp bench now takes steps of at most 200 ns, 22 s of CPU for the 1 ms ramp.
 
+## Core bench lost its start at fast
+
+With the new amplifier the core bench of the drawn core alone (bgr, in `signoff run signoff/sorva_bgr.toml`) read VREF 0.27 mV at fast. Its start-up kick, a 1 um by 1 um nmos on pg for 5 us, ran with the amplifier's start pin tied low, so the amplifier had neither its bias bypass nor its hold, wound x toward VSS against the kick, and threw pg to VDD when the kick ended. The kick is now the leg's own weak pull-down for 40 us with the start pin raised alongside it, as the start-up block does, and the bench reads 602.1, 603.6 and 603.0 mV at tt, slow and fast.
+
 ## Temperature sweep ran on a wrong branch at cross_slow
 
 The second CI run, with the replica held, read 2791 ppm/C at cross_slow. Again gmin and source stepping failed at the sweep's first point (0 C), the transient fallback ended off the operating point, and this time the whole sweep stayed 7.5 mV below the VREF that the search had found at 27 C, with its first point at 0.735 V. At that point the drop across R1 was 78 mV against the 49 mV of VT ln 8 that va = vb requires, so the point does not satisfy the core's own equations. The other corners agree with their search within 1 uV. The tc deck now shunts every node by 100 TOhm (at most 13 fA at the supply), with which gmin stepping converges at cross_slow (at cross_fast one sweep still falls back to the transient and lands on the search's branch), and tc.py fails a run whose sweep, read at 27 C, lies more than 0.2 mV from the search's VREF, so a sweep on a wrong branch can no longer pass unseen.
