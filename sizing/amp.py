@@ -4,9 +4,9 @@ from .gp import Mono, Problem, condense
 
 # operating targets
 VDD = {"tt": 1.20, "slow": 1.14}
-VCM = (0.50, 0.70)
+VCM = (0.46, 0.70)
 VCM_TT = 0.60
-VA = {"tt": 0.60, "slow": 0.66}
+VA = {"tt": 0.58, "slow": 0.64}
 CORE_GAIN = 0.9
 F_CROSS = 200e3
 F_UNITY = F_CROSS / CORE_GAIN
@@ -25,11 +25,12 @@ PELGROM = {"n": 3.9, "p": 2.2}
 LEG_CURRENT = 1.0
 DEGENERATION = 0.2
 # the kit's rhigh mismatch (5 % um) on a 0.5 um degeneration gave 7 mV of untrimmed VREF sigma
-# degeneration is drawn from the core's rhigh unit, so it matches the other core resistors
-DEGENERATION_W = 2.0
-RHIGH_UNIT_L = 35.0
+# degeneration is drawn from the core's rhigh unit, twice the first unit's area, so it matches the other core resistors
+DEGENERATION_W = 2.8
+RHIGH_UNIT_L = 49.0
 RHIGH_SLOW = 1700.0 / 1360.0
-LEG_SIGMA = 2.0 / 600.0
+# twice the mirror gate area of the first core's 2 mV in 600
+LEG_SIGMA = 1.4 / 600.0
 LOAD = 600.0
 # start-up hold of x to the replica, in MOhm
 HOLD = 0.24
@@ -52,8 +53,8 @@ DEVICES = {
 KINDS = ("gm", "gds", "vgs", "vdsat", "cgg")
 
 VARIABLES = {
-    "w_pair": (0.5, 40), "l_pair": (0.5, 20), "i_half": (0.03, 0.5),
-    "w_load": (0.5, 40), "l_load": (0.5, 20),
+    "w_pair": (0.5, 80), "l_pair": (0.5, 40), "i_half": (0.03, 0.5),
+    "w_load": (0.5, 80), "l_load": (0.5, 20),
     "w_tail": (0.5, 40), "l_tail": (0.5, 20),
     "w_stage": (0.5, 40), "l_stage": (0.5, 20), "i_stage": (0.05, 1.5),
     "w_sink": (0.5, 40), "l_sink": (0.5, 20),
@@ -221,6 +222,22 @@ def relaxed(targets, problem, relax_log):
     out["bias_pole"] = targets["bias_pole"] * factor("bias low-pass")
     out["leg_sigma"] = targets["leg_sigma"] * factor("leg mismatch")
     return out
+
+
+# design grid: sizes on the drawn 0.05 um grid, currents in nA, capacitors in fF, the zero resistor in
+# 0.1 kOhm and the low-pass resistor in kOhm
+GRID = {"w": 0.05, "l": 0.05, "i": 0.001, "c": 1.0, "r_zero": 0.1, "r_filter": 0.001}
+
+
+def on_grid(values):
+    """Design values on the design grid and inside their bounds. The search judges, records and refits
+    around these only, so that no step of it turns on a solver's digits below what can be drawn."""
+    snapped = {}
+    for name, value in values.items():
+        step = GRID.get(name) or GRID[name.split("_")[0]]
+        low, high = VARIABLES[name]
+        snapped[name] = round(min(max(round(value / step) * step, low), high), 6)
+    return snapped
 
 
 # drawn sizes

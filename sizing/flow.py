@@ -81,7 +81,7 @@ class Run:
         boxes = {}
         for device, polarity in amp.DEVICES.items():
             w, l, current = centre[device]
-            w = min(max(w, 0.3 * shrink), 40 / shrink)
+            w = min(max(w, 0.3 * shrink), 80 / shrink)
             boxes[device] = {"w": (w / shrink, w * shrink), "l": (l / shrink, l * shrink),
                              "id": (current / shrink, current * shrink),
                              "vds": (0.75 * vds[device] * 0.999, 1.25 * vds[device] * 1.001)}
@@ -122,7 +122,7 @@ class Run:
                 self.gp_solves += 1
                 if not solution.success:
                     return None, problem, None
-            point = solution.log_point
+            point = logs(amp.on_grid(solution.values))
         return solution, problem, relax_log
 
     def kappa(self, fits, problem, coverage):
@@ -162,10 +162,13 @@ class Run:
             targets = amp.relaxed(base, problem, relax_log)
             target_relax = max(c.relax for c in problem.constraints if c.kind == "internal") * relax_log
             label = "nominal" if coverage == 0 else f"robust {coverage:.2f}"
-            result = self.check(label, solution.values, targets)
+            values = amp.on_grid(solution.values)
+            point = logs(values)
+            result = self.check(label, values, targets)
             result["coverage"] = coverage
             result["relax_log"] = target_relax
-            result["objective"] = float(math.exp(gp._lse(*problem.compile({})[0], solution.x)[0]))
+            x = np.array([point[name] for name in problem.variables])
+            result["objective"] = float(math.exp(gp._lse(*problem.compile({})[0], x)[0]))
             step.update({"relax_log": target_relax, "oracle_call": result["oracle_call"],
                          "feasible": result["feasible"], "failed": result["failed"],
                          "current_ua": result["current_ua"]})
@@ -173,10 +176,13 @@ class Run:
             self.log.append(result)
             last = result
             tried.append(result)
-            point = solution.log_point
             if result["feasible"] and coverage > 0:
                 break
         return record, last, point, tried
+
+
+def logs(values):
+    return {name: math.log(value) for name, value in values.items()}
 
 
 def check_grid(table, path):
@@ -194,8 +200,8 @@ def centre_of(result):
     devices = {}
     for device in amp.DEVICES:
         width, length, current = amp.device_terms(device)
-        logs = {k: math.log(v) for k, v in values.items()}
-        devices[device] = (width.value(logs), length.value(logs), current.value(logs))
+        point = logs(values)
+        devices[device] = (width.value(point), length.value(point), current.value(point))
     measured = result["measured"]
     vds = {
         "pair": measured.get("vds_xm1", 0.45), "load": measured.get("vds_xm3", 0.45),
@@ -232,7 +238,7 @@ def execute(args):
         write_case(tables, args.case_out)
 
     fits, boxes = run.global_fits(tables)
-    point = {k: math.log(v) for k, v in START.items()}
+    point = logs(START)
     history = []
     feasible = []
     global_report = None
@@ -276,27 +282,6 @@ def execute(args):
 def currents(measured):
     return {"total": measured.get("idd"), "tail": measured.get("i_tail"), "stage": measured.get("i_stage"),
             "bias": measured.get("i_bias")}
-
-
-def recheck(args):
-    """The recorded design values, drawn on the current netlist and judged again by the oracle."""
-    previous = json.loads(Path(args.result).read_text())
-    run = Run(args.build, args.iterations, args.oracle_limit, args.simulation_limit)
-    run.build.mkdir(parents=True, exist_ok=True)
-    result = run.check("recorded", previous["design_values"], previous["targets"])
-    if not result["feasible"]:
-        raise SimulationError(f"the recorded sizing fails {' '.join(result['failed'])} on the current netlist")
-    measured = result["measured"]
-    document = dict(previous)
-    document.update({
-        "amplifier": result["devices"],
-        "wire_loads_ff": dict(amp.WIRES),
-        "currents_ua": currents(measured),
-        "oracle": {"feasible": result["feasible"], "checks": result["checks"]},
-        "recheck": "the search's design values redrawn on the current netlist by `python3 -m sizing --recheck` "
-                   "and judged again by the oracle; the search history below is the recorded one",
-    })
-    return document
 
 
 def write_case(tables, path):
@@ -353,19 +338,7 @@ def main(argv=None):
     parser.add_argument("--iterations", type=int, default=12)
     parser.add_argument("--oracle-limit", type=int, default=48)
     parser.add_argument("--simulation-limit", type=int, default=300)
-    parser.add_argument("--recheck", action="store_true",
-                        help="judge the recorded design values on the current netlist instead of searching")
     args = parser.parse_args(argv)
-    if args.recheck:
-        try:
-            document = recheck(args)
-        except (SimulationError, ValueError) as error:
-            print(f"sizing: {error}", file=sys.stderr)
-            return 1
-        Path(args.result).write_text(json.dumps(document, indent=1, default=_plain) + "\n")
-        print(f"sizing: recorded sizing passes the oracle at {document['currents_ua']['total']:.3f} uA, "
-              f"result in {args.result}")
-        return 0
     try:
         run, best, history, global_report, nominal_first, robust_first = execute(args)
     except (SweepError, SimulationError, ValueError) as error:

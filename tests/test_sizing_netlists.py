@@ -1,73 +1,20 @@
 import json
-import re
 from pathlib import Path
 
+from sizing.netlists import NETLIST, amplifier, differences, instances, main, mirror
+
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "netlist"
-RESULT = json.loads((ROOT / "sizing" / "result.json").read_text())
-SIZED = re.compile(r"X[MRC]\w*$", re.IGNORECASE)
-WIRE = re.compile(r"XCW", re.IGNORECASE)
-
-
-def instances(path):
-    """Instance name -> (model, parameters) for every sized kit device in a netlist."""
-    found = {}
-    for line in Path(path).read_text().split("\n"):
-        fields = line.split()
-        if not fields or not SIZED.match(fields[0]) or WIRE.match(fields[0]):
-            continue
-        parameters = dict(field.split("=", 1) for field in fields if "=" in field)
-        model = [field for field in fields[1:] if "=" not in field][-1]
-        assert fields[0] not in found, f"{fields[0]} appears twice in {path}"
-        found[fields[0]] = (model, parameters)
-    return found
-
-
-def microns(text):
-    return float(text[:-1]) if text.endswith("u") else None
-
-
-def differences(netlist, wanted):
-    """Instances whose model, w, l or ng differ from the sizing result (w and l in um)."""
-    found = []
-    for instance, entry in wanted.items():
-        if instance not in netlist:
-            found.append(f"{instance} missing")
-            continue
-        model, parameters = netlist[instance]
-        drawn = {"model": model, "w": microns(parameters.get("w", "")), "l": microns(parameters.get("l", ""))}
-        expected = {"model": entry["model"], "w": entry["w"], "l": entry["l"]}
-        if "ng" in entry or "ng" in parameters:
-            drawn["ng"] = int(parameters["ng"]) if "ng" in parameters else None
-            expected["ng"] = entry.get("ng")
-        if "m" in parameters:
-            drawn["m"] = parameters["m"]
-            expected["m"] = None
-        if drawn != expected:
-            found.append(f"{instance}: netlist {drawn}, result {expected}")
-    return found
+RESULT_PATH = ROOT / "sizing" / "result.json"
+RESULT = json.loads(RESULT_PATH.read_text())
 
 
 def test_amplifier_carries_the_sizing_result():
-    netlist = instances(NETLIST / "sorva_amp.spice")
-
-    assert set(netlist) == set(RESULT["amplifier"])
-    assert differences(netlist, RESULT["amplifier"]) == []
+    assert amplifier(RESULT) == []
 
 
 def test_core_mirror_carries_the_sizing_result():
-    netlist = instances(NETLIST / "sorva_core.spice")
-    mirror = RESULT["core_mirror"]
-    unit = mirror["degeneration"]
-    wanted = {name: mirror["mos"] for name in ("XMPA", "XMPB", "XMPC")}
-    wanted.update({f"{leg}_{index:02d}": unit for leg in ("XRDA", "XRDB", "XRDC")
-                   for index in range(1, unit["units"] + 1)})
-    strings = {name.split("_")[0] for name in netlist if name.startswith("XRD")}
-    extra = [name for name in netlist if name.startswith("XRD") and name not in wanted]
-
-    assert mirror["legs"] == 3
-    assert strings == {"XRDA", "XRDB", "XRDC"} and extra == []
-    assert differences(netlist, wanted) == []
+    assert RESULT["core_mirror"]["legs"] == 3
+    assert mirror(RESULT) == []
 
 
 def test_a_size_slip_is_seen(tmp_path):
@@ -79,3 +26,23 @@ def test_a_size_slip_is_seen(tmp_path):
     found = differences(instances(copy), RESULT["amplifier"])
 
     assert len(found) == 1 and found[0].startswith("XM6:")
+
+
+def test_an_extra_degeneration_unit_is_seen(tmp_path):
+    (tmp_path / "sorva_amp.spice").write_text((NETLIST / "sorva_amp.spice").read_text())
+    text = (NETLIST / "sorva_core.spice").read_text()
+    line = next(line for line in text.split("\n") if line.startswith("XRDB_01 "))
+    (tmp_path / "sorva_core.spice").write_text(text.replace(line, line + "\n" + line.replace("XRDB_01", "XRDB_99")))
+
+    assert mirror(RESULT, tmp_path) == ["XRDB_99 in the netlist only"]
+
+
+def test_check_fails_on_a_result_that_draws_another_amplifier(tmp_path, capsys):
+    result = json.loads(RESULT_PATH.read_text())
+    result["amplifier"]["XM1"] = dict(result["amplifier"]["XM1"], w=result["amplifier"]["XM1"]["w"] + 0.05)
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps(result))
+
+    assert main([str(path)]) == 1
+    assert "XM1:" in capsys.readouterr().err
+    assert main([str(RESULT_PATH)]) == 0
