@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -15,24 +16,28 @@ ROOT = Path(__file__).resolve().parent.parent
 SITES = [["Q2A", "Q2B", "Q2C"], ["Q2D", "Q1", "Q2E"], ["Q2F", "Q2G", "Q2H"]]
 SITE_LINES = 2
 
-# unit strings, rhigh units first from the top node
-RESISTOR_STRINGS = ["R1", "R2A", "R2B", "R3", "RDA", "RDB", "RDC"]
+# unit strings, rhigh units first from the top node, the rhigh units folded over RHIGH_ROWS rows
+CORE_STRINGS = ["R1", "R2A", "R2B", "R3"]
+DEGENERATION_STRINGS = ["RDA", "RDB", "RDC"]
+RHIGH_ROWS = 2
 # ladder segments of rppd units, then the half unit's units in parallel
 LADDER_STRINGS = ["RS4", "RS3", "RS2", "RS1", "RS0"]
 HALF_UNIT = "RH"
 
-# amplifier resistors, drawn as equal series segments
-AMP_SEGMENTS = {"XR1": 2, "XR2": 30, "XR3": 5, "XR4": 2}
+# amplifier resistors, drawn in the transistor rows
+AMP_RESISTORS = ["XR1", "XR2", "XR3", "XR4"]
 CAP_NAMES = ["XC1", "XC2"]
 
-# a name listed n times in a row is drawn as n parallel parts
+# a name listed n times in a row is drawn as n parallel parts, each cut further into adjacent parts
+# no wider than ROW_HEIGHT, the longest segment of an amplifier resistor
+ROW_HEIGHT = 20.0
 PMOS_ROW = ["dummy", "XMPA", "XMPB", "XMPC", "XMPC", "XMPB", "XMPA", "dummy", "XMPD", "XMIP",
             "XM3", "XM4", "XM6", "XM9", "XM10", "XM22", "XM23", "XM28", "XM26", "XM17", "XM19",
             "XMIP4", "XMIP3", "XMIP2", "XMIP1", "XMIP0"]
 NMOS_ROW = ["XM1", "XM2", "XM2", "XM1", "XM5", "XM7", "XM8", "XM24", "XM11", "XM25", "XM18", "XM20", "XM21", "XM27", "XMIN",
             "XMS4", "XMS3", "XMS2", "XMS1", "XMS0", "XMSH", "XMIN4", "XMIN3", "XMIN2", "XMIN1", "XMIN0"]
 
-# sizes, site_counts and nets from the schematic
+# sizes, counts and nets from the schematic
 
 PCELLS = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos", "rhigh": "rhigh", "rppd": "rppd", "cap_cmim": "cmim"}
 netlist = Netlist(ROOT / "netlist/sorva_bgr.spice", "sorva_bgr", prefixes={"Xamp": "a_"})
@@ -75,7 +80,7 @@ if len(site_counts) != 1 or min(site_counts) % SITE_LINES:
     raise RuntimeError(f"npn sites hold {sorted(site_counts)} devices, the array needs one count in {SITE_LINES} full lines")
 SITE = (min(site_counts) // SITE_LINES, SITE_LINES)
 
-RESISTORS = {name: chain(name) for name in RESISTOR_STRINGS}
+RESISTORS = {name: chain(name) for name in CORE_STRINGS + DEGENERATION_STRINGS}
 LADDER = {name: chain(name, ("rppd",)) for name in LADDER_STRINGS}
 half_units = netlist.units(f"X{HALF_UNIT}")
 if any(unit.model != "rppd" for unit in half_units):
@@ -84,11 +89,15 @@ resistor_units.extend(half_units)
 HALF = (len(half_units), *parallel(half_units))
 RHIGH, RPPD = ((um(w), um(l)) for w, l in (size(resistor_units, "rhigh"), size(resistor_units, "rppd")))
 
-AMP_RESISTORS = {}
-for name, segments in AMP_SEGMENTS.items():
+AMP = {}
+for name in AMP_RESISTORS:
     device = netlist.device(name)
-    AMP_RESISTORS[name] = (pcell_name(device, "rhigh", "rppd"), um(device.w), um(device.l / segments), segments,
-                           *device.nodes[:2])
+    # segments on the 5 nm grid, the last one taking what is left
+    count = math.ceil(device.l / ROW_HEIGHT)
+    segment = round(device.l / count / 0.005) * 0.005
+    lengths = [segment] * (count - 1) + [device.l - segment * (count - 1)]
+    AMP[name] = (pcell_name(device, "rhigh", "rppd"), um(device.w), [um(length) for length in lengths],
+                 *device.nodes[:2])
 
 CAPS = {}
 for name in CAP_NAMES:
@@ -119,10 +128,11 @@ LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), 
           "via1": (19, 0), "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0), "via3": (49, 0),
           "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
           "metal4_text": (50, 25)}
-PITCH = 0.8          # metal3 tracks
+PITCH = 0.8          # metal3 tracks and metal4 spines
 MARGIN = 0.8         # between a row and its nearest track
 GAP = 1.2            # between devices in a row
 STUB_CLEAR = 0.65    # closer stubs from both sides of a channel order their tracks
+STACK = 8.0          # highest stack of long transistors
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -250,20 +260,17 @@ def npn(node):
 # rows of devices, placed left to right
 
 class Row:
-    def __init__(self, inner_tracks=None):
-        self.items = []          # (device, x)
-        self.x = 0.0
+    def __init__(self, inner_tracks=None, start=0.0):
+        self.items = []          # (device, x, y)
+        self.x = start
         self.inner_tracks = inner_tracks
 
     def add(self, device, gap=GAP, x=None, y=0.0):
         if x is None:
-            x = self.x + gap - device.extent.left if self.items else -device.extent.left
+            x = self.x + (gap if self.items else 0.0) - device.extent.left
         x = snap(x)
-        if y:
-            self.items.append((device, x, y))
-            return x
-        self.items.append((device, x, 0.0))
-        self.x = x + device.extent.right
+        self.items.append((device, x, y))
+        self.x = max(self.x, x + device.extent.right)
         return x
 
     @property
@@ -288,6 +295,7 @@ class Row:
 
 def interleave(counts):
     # mirror-symmetric sequence: the first half spreads each resistor evenly, the centre takes the odd units
+    counts = {name: count for name, count in counts.items() if count}
     half = {name: count // 2 for name, count in counts.items()}
     total = sum(half.values())
     placed = dict.fromkeys(counts, 0)
@@ -300,32 +308,52 @@ def interleave(counts):
     return sequence + centre + sequence[::-1]
 
 
-def string(row, sequence, units, ends, make, gap, tag):
-    # series strings in placement order, heads alternating between the channels above and below
-    nodes = {}
-    for name in units:
-        nodes[name] = [ends[name][0]] + [f"{name}_{tag}{index}" for index in range(1, units[name])] + [ends[name][1]]
-    count = dict.fromkeys(units, 0)
-    for name in sequence:
-        index = count[name]
-        count[name] += 1
-        upper, lower = nodes[name][index], nodes[name][index + 1]
-        if index % 2:
-            upper, lower = lower, upper
-        row.add(make(name, lower, upper), gap)
+def fold(sequence, count):
+    return [sequence[index * len(sequence) // count:(index + 1) * len(sequence) // count] for index in range(count)]
 
 
-def rhigh_unit(name, bottom, top_net):
+def serpentine(rows, ends, gap):
+    # strings run through the rows bottom up, left to right in the first row and right to left in the
+    # next, so that a string's joint between two rows lies at one end of both; a string that goes on
+    # in the row above leaves its last unit at the top, one that only came from below enters at the
+    # bottom, and one that does both with an even count in a row takes a spine for one joint
+    totals = {}
+    for _, sequence, _ in rows:
+        for name in sequence:
+            totals[name] = totals.get(name, 0) + 1
+    nodes = {name: [ends[name][0]] + [f"{name}_{index}" for index in range(1, total)] + [ends[name][1]]
+             for name, total in totals.items()}
+    done = dict.fromkeys(totals, 0)
+    for index, (row, sequence, make) in enumerate(rows):
+        counts = {name: sequence.count(name) for name in sequence}
+        seen = dict.fromkeys(counts, 0)
+        devices = []
+        for name in sequence:
+            first, part = done[name], seen[name]
+            if first + counts[name] < totals[name]:
+                up = (counts[name] - 1 - part) % 2 == 0
+            else:
+                up = part % 2 == (0 if first else 1)
+            start, end = nodes[name][first + part], nodes[name][first + part + 1]
+            devices.append(make(end, start) if not up else make(start, end))
+            seen[name] += 1
+        for name, count in counts.items():
+            done[name] += count
+        for device in devices[::-1] if index % 2 else devices:
+            row.add(device, gap)
+
+
+def rhigh_unit(bottom, top_net):
     return resistor("rhigh", *RHIGH, bottom, top_net)
 
 
-def rppd_unit(name, bottom, top_net):
+def rppd_unit(bottom, top_net):
     return resistor("rppd", *RPPD, bottom, top_net)
 
 
 def dummies(row, make, count, gap):
     for _ in range(count):
-        row.add(make("dummy", "vss", "vss"), gap)
+        row.add(make("vss", "vss"), gap)
 
 
 # npn array, common centroid, one dummy ring
@@ -339,106 +367,172 @@ for line in range(lines):
         node = "vss"
         if inside:
             node = SITE_NODES[SITES[(line - 1) // SITE[1]][(column - 1) // SITE[0]]][0]
-        row.add(npn(node), x=column * 6.7)
+        row.add(npn(node), 0.0)
     npn_rows.append(row)
 
-# resistor rows
+# caps to the right of the array
 
-def composite(names, rppd):
-    units = {name: RESISTORS[name][3 if rppd else 2] for name in names if RESISTORS[name][3 if rppd else 2]}
-    ends = {}
-    for name in units:
-        top_net, bottom_net, _, rppd_units = RESISTORS[name]
-        middle = f"{name}_m"
-        if rppd:
-            ends[name] = (middle, bottom_net)
-        else:
-            ends[name] = (top_net, middle if rppd_units else bottom_net)
-    return units, ends
+cap_row = Row(start=npn_rows[0].x + 3.0)
+for side, top_net, bottom_net in CAPS.values():
+    cap_row.add(cap(side, top_net, bottom_net), 3.0)
 
+# core resistors: rhigh units folded over the rhigh rows, degeneration strings at the mirror legs' end,
+# rppd units in the row above, then the ladder
 
-rhigh_rows = []
-for names in (["R1", "R2A", "R2B", "R3"], ["RDA", "RDB", "RDC"]):
-    row = Row()
-    units, ends = composite(names, rppd=False)
-    dummies(row, rhigh_unit, 2, 0.5)
-    string(row, interleave(units), units, {n: (e[0], e[1]) for n, e in ends.items()}, rhigh_unit, 0.5, "h")
-    dummies(row, rhigh_unit, 2, 0.5)
-    rhigh_rows.append(row)
-
-amp_row = rhigh_rows[1]
-for name, (model, w, l, segments, first, last) in AMP_RESISTORS.items():
-    nodes = [first] + [f"{name}_{index}" for index in range(1, segments)] + [last]
-    for index in range(segments):
-        upper, lower = nodes[index], nodes[index + 1]
-        if index % 2:
-            upper, lower = lower, upper
-        amp_row.add(resistor(model, w, l, lower, upper), 2.0 if index == 0 else 0.6)
-
+ENDS = {name: RESISTORS[name][:2] for name in RESISTORS}
+core = interleave({name: RESISTORS[name][2] for name in CORE_STRINGS})
+degeneration = interleave({name: RESISTORS[name][2] for name in DEGENERATION_STRINGS})
+rhigh_rows = [Row() for _ in range(RHIGH_ROWS)]
 rppd_row = Row()
-units, ends = composite(["R1", "R2A", "R2B", "R3"], rppd=True)
+serpent = []
+for index, (row, core_part, degeneration_part) in enumerate(zip(rhigh_rows, fold(core, RHIGH_ROWS),
+                                                                   fold(degeneration, RHIGH_ROWS))):
+    dummies(row, rhigh_unit, 2, 0.5)
+    serpent.append((row, degeneration_part + core_part if index % 2 == 0 else core_part + degeneration_part,
+                    rhigh_unit))
 dummies(rppd_row, rppd_unit, 2, 0.5)
-string(rppd_row, interleave(units), units, ends, rppd_unit, 0.5, "p")
-ladder_units = {name: count for name, (_, _, count) in LADDER.items()}
-ladder_ends = {name: (top_net, bottom) for name, (top_net, bottom, _) in LADDER.items()}
-sequence = [name for name, count in ladder_units.items() for _ in range(count)]
-string(rppd_row, sequence, ladder_units, ladder_ends, rppd_unit, 0.5, "s")
+serpent.append((rppd_row, interleave({name: RESISTORS[name][3] for name in CORE_STRINGS}), rppd_unit))
+serpentine(serpent, ENDS, 0.5)
+for row in rhigh_rows:
+    dummies(row, rhigh_unit, 2, 0.5)
+
+ladder = [name for name in LADDER_STRINGS for _ in range(LADDER[name][2])]
+serpentine([(rppd_row, ladder, rppd_unit)], {name: LADDER[name][:2] for name in LADDER}, 0.5)
 for _ in range(HALF[0]):
-    rppd_row.add(rppd_unit("half", *HALF[1:]), 0.5)
+    rppd_row.add(rppd_unit(*HALF[1:]), 0.5)
 dummies(rppd_row, rppd_unit, 2, 0.5)
 
 # transistor rows, with well and substrate ties every few devices
 
+def stacked(stack, device):
+    # long, low devices are stacked, each shifted right until its stubs pass 0.6 um clear of those
+    # below; STACK keeps every point of them near the ties beside and above (LU.b)
+    if not stack or min(stack[-1][0].extent.width(), device.extent.width()) <= 15:
+        return None
+    if sum(part.extent.height() + 1.0 for part, _ in stack) + device.extent.height() > STACK:
+        return None
+    below = [offset + pin[1] for part, offset in stack for pin in part.pins]
+    offset = stack[-1][1] + 0.6
+    while offset < 5 and any(abs(offset + pin[1] - x) < 0.6 for pin in device.pins for x in below):
+        offset = snap(offset + 0.1)
+    return offset if offset < 5 else None
+
+
 def mos_row(names, kind):
-    row = Row()
-    row.add(tap("ntap1" if kind == "pmos" else "ptap1", "vdd" if kind == "pmos" else "vss"))
+    tie = ("ntap1", "vdd") if kind == "pmos" else ("ptap1", "vss")
     parts = {name: names.count(name) for name in names}
-    since_tap = 0.0
+    slots = []
     for name in names:
         model, drain, gate, source, w, l, fingers, bulk = MIRROR_DUMMY if name == "dummy" else MOS[name]
-        if (model, bulk) != (kind, "vdd" if kind == "pmos" else "vss"):
+        if (model, bulk) != (kind, tie[1]):
             raise RuntimeError(f"{name} is a {model} with its bulk on {bulk}, in the {kind} row")
         w = w / parts[name] if name != "dummy" else w
-        device = mos(model, drain, gate, source, w, l, fingers, bulk)
-        if since_tap + device.extent.width() > 15:
-            row.add(tap("ntap1" if kind == "pmos" else "ptap1", "vdd" if kind == "pmos" else "vss"))
+        cuts = math.ceil(w / ROW_HEIGHT)
+        for _ in range(cuts):
+            device = mos(model, drain, gate, source, round(w / cuts / 0.005) * 0.005, l, fingers, bulk)
+            offset = stacked(slots[-1] if slots else [], device)
+            if offset is None:
+                slots.append([(device, 0.0)])
+            else:
+                slots[-1].append((device, offset))
+
+    # the pmos row starts clear of its well's margin
+    row = Row(start=2.0 if kind == "pmos" else 0.0)
+    row.add(tap(*tie))
+    since_tap = 0.0
+    for stack in slots:
+        if since_tap + stack[0][0].extent.width() > 15:
+            row.add(tap(*tie))
             since_tap = 0.0
-        x = row.add(device)
-        since_tap += device.extent.width() + GAP
-        # long devices get well or substrate ties above them, for the 20 um latch-up rule
-        for along in range(1, int(device.extent.width() // 15) + 1):
-            row.add(tap("ntap1" if kind == "pmos" else "ptap1", "vdd" if kind == "pmos" else "vss"),
-                    x=snap(x + device.extent.left + along * device.extent.width() / (device.extent.width() // 15 + 1) - 0.5),
-                    y=device.extent.top + 1.2)
-    row.add(tap("ntap1" if kind == "pmos" else "ptap1", "vdd" if kind == "pmos" else "vss"))
+        x, y = row.add(stack[0][0]), 0.0
+        for (below, _), (device, offset) in zip(stack, stack[1:]):
+            y += below.extent.top + 1.0 - device.extent.bottom
+            row.add(device, x=x + offset, y=y)
+        since_tap += row.x - x + GAP
+        # long or tall devices get well or substrate ties above them, for the 20 um latch-up rule
+        device, x = stack[-1][0], x + stack[-1][1]
+        width = device.extent.width()
+        count = max(int(width // 15), int(device.extent.height() > 10))
+        for along in range(1, count + 1):
+            row.add(tap(*tie), x=snap(x + device.extent.left + along * width / (count + 1) - 0.5),
+                    y=y + device.extent.top + 1.2)
+    row.add(tap(*tie))
     return row
 
 
+def amp_resistor(row, name, gap):
+    model, w, lengths, first, last = AMP[name]
+    nodes = [first] + [f"{name}_{index}" for index in range(1, len(lengths))] + [last]
+    for index, l in enumerate(lengths):
+        upper, lower = nodes[index], nodes[index + 1]
+        if index % 2:
+            upper, lower = lower, upper
+        row.add(resistor(model, w, l, lower, upper), 0.6 if index else gap)
+
+
 pmos_row = mos_row(PMOS_ROW, "pmos")
+well = pmos_row.items[:]
 nmos_row = mos_row(NMOS_ROW, "nmos")
 
-# caps beside the npn array
+# amplifier resistors, longest first, each at the end of the shorter transistor row; the first one
+# in the pmos row keeps 2 um more from the well
+for name in sorted(AMP, key=lambda name: -len(AMP[name][2])):
+    row = min(pmos_row, nmos_row, key=lambda row: row.x)
+    amp_resistor(row, name, 4.0 if row is pmos_row and len(row.items) == len(well) else 2.0)
 
-cap_row = Row()
-for side, top_net, bottom_net in CAPS.values():
-    cap_row.add(cap(side, top_net, bottom_net), 3.0)
-array_left = cap_row.x + 6.0
-for row in npn_rows:
-    row.items = [(device, snap(x + array_left), dy) for device, x, dy in row.items]
-
-# channels between the rows: metal2 stubs from the pins to metal3 tracks, metal4 spines on the right
+# routing: metal2 stubs from the pins to metal3 tracks, on the npn lines' own tracks and in the
+# channels between the rows, and a metal4 spine for each net that meets more than one of them
 
 INFINITY = 1e9
+bands = [cap_row, *rhigh_rows, rppd_row, pmos_row, nmos_row]
+if bands[0].pins("down"):
+    raise RuntimeError("the bottom row has pins below it, where no channel runs")
+groups = [(row.pins("in"), []) for row in npn_rows]
+groups += [(band.pins("up"), above.pins("down") if above else []) for band, above in zip(bands, bands[1:] + [None])]
 
-
-def assign(lower, upper, global_nets):
-    spans = {}
+reach = {}
+for index, (lower, upper) in enumerate(groups):
     for net, x, *_ in lower + upper:
-        low, high = spans.get(net, (x, x))
-        spans[net] = (min(low, x), max(high, x))
-    for net in spans:
-        if net in global_nets:
-            spans[net] = (spans[net][0], INFINITY)
+        reach.setdefault(net, {}).setdefault(index, []).append(x)
+missing = set(PORTS) - set(reach)
+if missing:
+    raise RuntimeError(f"ports without a pin: {sorted(missing)}")
+global_nets = {net for net in reach if len(reach[net]) > 1 or net in PORTS}
+
+# spines go where a net's tracks overlap, else at the median of their ends; those that cross the
+# bottom row stay over the npn array, clear of the capacitors' via stacks
+array = (npn_rows[0].items[0][1], npn_rows[0].items[-1][1])
+right = max(row.x for row in bands + npn_rows)
+spine, taken = {}, []
+for net in sorted(global_nets, key=lambda n: (min(reach[n]) - max(reach[n]), n)):
+    first, last = min(reach[net]), max(reach[net])
+    ends = [(min(xs), max(xs)) for xs in reach[net].values()]
+    low, high = max(end[0] for end in ends), min(end[1] for end in ends)
+    ideal = (low + high) / 2 if low <= high else sorted(x for end in ends for x in end)[len(ends)]
+    bounds = array if first < len(npn_rows) else (0.0, right)
+    for step in range(2 * int(right / PITCH) + 2):
+        x = snap(min(max(ideal, bounds[0]), bounds[1]) + (step + 1) // 2 * PITCH * (1 if step % 2 else -1))
+        if bounds[0] <= x <= bounds[1] and all(abs(x - other) >= PITCH or end < first or start > last
+                                               for other, start, end in taken):
+            break
+    else:
+        raise RuntimeError(f"no room for the spine of {net}")
+    spine[net] = x
+    taken.append((x, first, last))
+
+
+def spans(lower, upper):
+    result = {}
+    for net, x, *_ in lower + upper:
+        low, high = result.get(net, (x, x))
+        result[net] = (min(low, x), max(high, x))
+    for net in result:
+        if net in spine:
+            result[net] = (min(result[net][0], spine[net]), max(result[net][1], spine[net]))
+    return result
+
+
+def assign(lower, upper, spans):
     below = {net: set() for net in spans}
     for side in (lower, upper):
         for index, (net, x, *_) in enumerate(side):
@@ -455,7 +549,7 @@ def assign(lower, upper, global_nets):
         ready = sorted((n for n in spans if n not in tracks and below[n] <= done), key=lambda n: spans[n])
         end = -INFINITY
         for net in ready:
-            if spans[net][0] - end >= 0.8:
+            if spans[net][0] - end >= PITCH:
                 tracks[net] = level
                 end = spans[net][1]
         if not ready:
@@ -467,92 +561,70 @@ def assign(lower, upper, global_nets):
 def stub(x, y_pin, y_track, on_metal2):
     if not on_metal2:
         square("via1", x, y_pin, 0.095)
-    square("via2", x, y_track, 0.095)
     low, high = sorted((y_pin, y_track))
     rect("metal2", x - 0.15, low - 0.15, x + 0.15, max(high + 0.15, low + 0.35))
 
 
-bands = [cap_row, rhigh_rows[0], rhigh_rows[1], rppd_row, pmos_row, nmos_row]
-count = {}
-for index, band in enumerate(bands):
-    above = bands[index + 1] if index + 1 < len(bands) else None
-    nets = {pin[0] for pin in band.pins("up") + (above.pins("down") if above else [])}
-    for net in nets:
-        count[net] = count.get(net, 0) + 1
-for row in npn_rows:
-    for net in {pin[0] for pin in row.pins("in")}:
-        count[net] = count.get(net, 0) + 1
-global_nets = {net for net in count if count[net] > 1 or net in PORTS}
-missing = set(PORTS) - set(count)
-if missing:
-    raise RuntimeError(f"ports without a pin: {sorted(missing)}")
+tracks = {}     # (net, y): span
+stubs = {}      # (net, y): stub x
 
 
-def absolute(row, side):
-    return [(net, x, row.y + y, on_metal2) for net, x, y, on_metal2 in row.pins(side)]
-
-
-tracks = []     # net, y, x
+def route(pins, levels, extent, track_y):
+    for net, x, y, on_metal2 in pins:
+        stub(x, y, track_y(levels[net]), on_metal2)
+        stubs.setdefault((net, track_y(levels[net])), set()).add(round(x, 3))
+    tracks.update({(net, track_y(level)): extent[net] for net, level in levels.items()})
 
 cap_row.place(0.0)
 for line, row in enumerate(npn_rows):
     row.place(line * 7.11)
-    pins = absolute(row, "in")
-    levels, used = assign(pins, [], global_nets)
+    pins = [(net, x, row.y + y, on_metal2) for net, x, y, on_metal2 in groups[line][0]]
+    extent = spans(pins, [])
+    levels, used = assign(pins, [], extent)
     if used > len(row.inner_tracks):
-        raise RuntimeError("npn row needs more tracks than fit")
-    for net, x, y, on_metal2 in pins:
-        y_track = row.y + row.inner_tracks[levels[net]]
-        stub(x, y, y_track, on_metal2)
-        tracks.append((net, y_track, x))
+        raise RuntimeError("npn line needs more tracks than fit")
+    route(pins, levels, extent, lambda level: row.y + row.inner_tracks[level])
 
-top_of_rows = max(cap_row.y + cap_row.bottom + cap_row.height, npn_rows[-1].y + 3.78)
+top_of_rows = max(cap_row.y + cap_row.bottom + cap_row.height, npn_rows[-1].y + npn_rows[-1].bottom
+                  + npn_rows[-1].height)
 for index, band in enumerate(bands):
     above = bands[index + 1] if index + 1 < len(bands) else None
-    lower = absolute(band, "up")
-    levels, used = assign(lower, above.pins("down") if above else [], global_nets)
+    lower, upper = groups[len(npn_rows) + index]
+    extent = spans(lower, upper)
+    levels, used = assign(lower, upper, extent)
     base = top_of_rows + MARGIN
     top_of_rows = base + (used - 1) * PITCH + MARGIN
     if above:
         above.place(top_of_rows)
         top_of_rows = above.y + above.bottom + above.height
-    for net, x, y, on_metal2 in lower + (absolute(above, "down") if above else []):
-        y_track = base + levels[net] * PITCH
-        stub(x, y, y_track, on_metal2)
-        tracks.append((net, y_track, x))
+    lower = [(net, x, band.y + y, on_metal2) for net, x, y, on_metal2 in lower]
+    upper = [(net, x, above.y + y, on_metal2) for net, x, y, on_metal2 in upper]
+    route(lower + upper, levels, extent, lambda level: base + level * PITCH)
 
-# stubs of one net closer than a stub width apart are joined at their track
-near = {}
-for net, y, x in tracks:
-    near.setdefault((net, y), set()).add(round(x, 3))
-for (net, y), xs in near.items():
+# stubs of one net that meet their track closer than a via pitch are joined there and share one via2
+for (net, y), xs in stubs.items():
     xs = sorted(xs)
+    via = -INFINITY
+    for x in xs:
+        if x - via >= PITCH:
+            square("via2", x, y, 0.095)
+            via = x
     for left, right_x in zip(xs, xs[1:]):
-        if right_x - left < 0.8:
+        if right_x - left < PITCH:
             rect("metal2", left, y - 0.15, right_x, y + 0.15)
 
-# spines and port labels
-
-right = max(row.x for row in bands + npn_rows) + 2.0
-spine = {net: right + index * PITCH for index, net in enumerate(sorted(global_nets))}
-spans = {}
-for net, y, x in tracks:
-    spans.setdefault((net, y), []).append(x)
-for (net, y), xs in spans.items():
-    end = spine[net] if net in global_nets else max(xs)
-    rect("metal3", min(xs) - 0.2, y - 0.19, end + 0.2, y + 0.19)
-    if net in global_nets:
-        square("via3", end, y, 0.095)
+for (net, y), (low, high) in tracks.items():
+    rect("metal3", low - 0.2, y - 0.19, high + 0.2, y + 0.19)
+    if net in spine:
+        square("via3", spine[net], y, 0.095)
 for net, x in spine.items():
-    ys = [y for (other, y) in spans if other == net]
+    ys = [y for (other, y) in tracks if other == net]
     rect("metal4", x - 0.15, min(ys) - 0.15, x + 0.15, max(max(ys) + 0.15, min(ys) + 0.45))
     if net in PORTS:
         top.shapes(LAYER["metal4_text"]).insert(pya.DText(net, x, max(ys)))
 
-# wells of the pmos row
-
-# one well over the pmos row, wide enough that the ntaps' buried layer stays inside the generated one
-wells = [device.extent.moved(pya.DVector(x, pmos_row.y + dy)) for device, x, dy in pmos_row.items]
+# one well over the pmos devices, wide enough that the ntaps' buried layer stays inside the generated one
+wells = [device.extent.moved(pya.DVector(x, pmos_row.y + dy)) for device, x, dy in well]
 rect("nwell", min(b.left for b in wells) - 2, min(b.bottom for b in wells) - 1,
      max(b.right for b in wells) + 2, max(b.top for b in wells) + 2)
 

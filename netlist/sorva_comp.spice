@@ -51,19 +51,4 @@ XM24 un set vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM25 outn outp un vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM26 outn set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XM27 outn outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* wire loads
-XCw_tail tail vss cparasitic c=6f
-XCw_foot foot vss cparasitic c=0.5f
-XCw_xp xp vss cparasitic c=10f
-XCw_xn xn vss cparasitic c=10f
-XCw_st st vss cparasitic c=1f
-XCw_dp dp vss cparasitic c=1f
-XCw_dn dn vss cparasitic c=1f
-XCw_lp lp vss cparasitic c=2f
-XCw_ln ln vss cparasitic c=2f
-XCw_set set vss cparasitic c=1f
-XCw_rst rst vss cparasitic c=1f
-XCw_up up vss cparasitic c=0.5f
-XCw_un un vss cparasitic c=0.5f
 .ends

@@ -11,12 +11,12 @@ MIRROR = json.loads((HERE.parent / "sizing" / "result.json").read_text())["core_
 # resistor, top node, bottom node, rhigh units, rppd units
 RESISTORS = [
     ("R1", "vb", "ne", 5, 4),
-    ("R2A", "va", "vss", 41, 41),
-    ("R2B", "vb", "vss", 41, 41),
+    ("R2A", "va", "vss", 43, 38),
+    ("R2B", "vb", "vss", 43, 38),
 ]
 
 SITES = "ABCDEFGH"
-PER_SITE = 8
+PER_SITE = 16
 
 
 def size(entry):
@@ -35,10 +35,11 @@ def core():
              f"{MIRROR['degeneration_v']:g} V at the leg current, cuts the pmos mismatch by 1 + gm R"]
     for leg_name, node in (("RDA", "sa"), ("RDB", "sb"), ("RDC", "sc")):
         lines += string(leg_name, "vdd", node, [(degeneration["units"], unit)])
-    lines += ["", "* q1, eight devices at the centre site of the 3 by 3 array",
+    lines += ["", f"* q1, {PER_SITE} devices at the centre site of the 3 by 3 array; the kit draws each one's area",
+              "* apart, so q1's share of the untrimmed sigma falls with the root of the count",
               "* self-heating is off, as in the start-up detector: under 1 mK at 0.1 uA, and its node stalls the solver"]
     lines += [f"XQ1_{index} va va vss vss npn13G2 Nx=1 selft=0" for index in range(1, PER_SITE + 1)]
-    lines += ["", "* q2, eight devices on each outer site, ratio 8 to q1"]
+    lines += ["", f"* q2, {PER_SITE} devices on each outer site, ratio 8 to q1"]
     lines += [f"XQ2{site}_{index} ne ne vss vss npn13G2 Nx=1 selft=0"
               for site in SITES for index in range(1, PER_SITE + 1)]
     lines += ["", "* r1 sets the ptat current and r2 the ctat current; each carries the rppd share that the",

@@ -3,9 +3,9 @@
 from pathlib import Path
 
 UNIT = "rppd w=1u l=7.5u"
-RHIGH_UNIT = "rhigh w=2u l=35u"
+RHIGH_UNIT = "rhigh w=2.8u l=49u"
 SWITCH = "sg13_lv_nmos w=20u l=0.13u ng=4"
-R3_UNITS = 24
+R3_UNITS = 25
 R3_RPPD_UNITS = 4
 
 # bit, units, top node, bottom node

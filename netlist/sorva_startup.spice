@@ -1,6 +1,7 @@
 .subckt sorva_startup vdd vss pg va pd ready start
 
-* detector, eight npn13G2 at the current density of q1, so it sinks the q1 current
+* detector, sixteen npn13G2 at the current density of q1, one for each unit of q1, so it sinks the
+* q1 current whatever q1's count; at eight with q1 of sixteen ready could stay low at the cold corners
 * self-heating is off in every npn13G2 here: at 0.1 uA it is under 1 mK, and the thermal node
 * stalls the solver at zero current
 XQDA col va vss vss npn13G2 Nx=1 selft=0
@@ -11,6 +12,14 @@ XQDE col va vss vss npn13G2 Nx=1 selft=0
 XQDF col va vss vss npn13G2 Nx=1 selft=0
 XQDG col va vss vss npn13G2 Nx=1 selft=0
 XQDH col va vss vss npn13G2 Nx=1 selft=0
+XQDI col va vss vss npn13G2 Nx=1 selft=0
+XQDJ col va vss vss npn13G2 Nx=1 selft=0
+XQDK col va vss vss npn13G2 Nx=1 selft=0
+XQDL col va vss vss npn13G2 Nx=1 selft=0
+XQDM col va vss vss npn13G2 Nx=1 selft=0
+XQDN col va vss vss npn13G2 Nx=1 selft=0
+XQDO col va vss vss npn13G2 Nx=1 selft=0
+XQDP col va vss vss npn13G2 Nx=1 selft=0
 
 * cascode, gate on va, so det swings alone and the operating point converges once det is low
 * long and wide for a low threshold in weak inversion, which keeps col near 0.35 V and the
@@ -23,7 +32,7 @@ XMCS det va col vss sg13_lv_nmos w=20u l=10u ng=1
 * reference and keeper at 62 to 90 % of the final current, where va - vb is 9 mV or more
 * (below 20 to 40 % va and vb are within 1 mV and the amplifier's offset decides)
 * once released only the keeper holds det
-XMREF nref pg sref vdd sg13_lv_pmos w=0.36u l=3.5u ng=1
+XMREF nref pg sref vdd sg13_lv_pmos w=0.5u l=5u ng=1
 XRREF vdd sref vss rhigh w=0.5u l=491u
 XMHY det ready nref vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 
@@ -59,11 +68,5 @@ XMS2N start pd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 * a weak pull lets pg fall slowly, so the amplifier holds the core at its final current before
 * release instead of meeting it from twice that current
 XMPU pg start vss vss sg13_lv_nmos w=0.15u l=50u ng=1
-
-* wire load, estimated from the floorplan
-XCWDET det vss cparasitic c=5f
-XCWCOL col vss cparasitic c=3f
-XCWRDY ready vss cparasitic c=5f
-XCWST start vss cparasitic c=3f
 
 .ends sorva_startup

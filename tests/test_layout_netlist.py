@@ -130,7 +130,7 @@ def test_schematic_of_the_core_reads_as_drawn():
     assert devices["XM1"].nodes == ("a_x", "vb", "a_tail", "vss")
     assert devices["XC1"].nodes == ("a_cz", "ea_out")
     assert series(netlist.units("XR2A")) == ("va", "vss")
-    assert len(netlist.units("XQ1")) == 8
+    assert len(netlist.units("XQ1")) == 16
     assert parallel(netlist.units("XRH")) == ("nh", "vss")
 
 
