@@ -258,7 +258,7 @@ def main():
         print(f"# {name} {parameters[name]:.6g}")
 
     code, model_27, model = run_model(parameters, folder)
-    trimmed, ready, transistor = tc.parse_sweep(tc.simulate(tc.deck(header, netlist, code), "sweep", folder))
+    trimmed, ready, transistor = tc.sweep(header, netlist, code, folder)
     if not (0.55 < trimmed < 0.65 and ready):
         print(f"dead circuit at code {code}: vref {trimmed} V, ready {ready}")
         return

@@ -18,8 +18,9 @@ Xstartup vdd 0 pg va pd ready start sorva_startup
 Cload vref 0 2p
 
 .control
-* a fallback transient operating point must outlast start-up and the bias low-pass
-optran 1 1 1 1u 400u 0
+* no plain Newton from zero: on some mismatch draws it left gmin and source stepping stuck
+* last resort a power-up as on a tester, 20 us supply ramp in 100 ns steps
+optran 0 1 1 100n 400u 20u
 op
 let vout = v(vref)
 let up = v(ready) gt v(vdd) / 2

@@ -51,10 +51,26 @@ Xbgr vdd 0 pg pg va vref pd b0 b1 b2 b3 b4 shift start sorva_bgr
 Xstartup vdd 0 pg va pd ready start sorva_startup
 Cload vref 0 2p
 .control
-optran 1 1 1 1u 400u 0
+* no plain Newton from zero: on some mismatch draws it left gmin and source stepping stuck
+* last resort a power-up as on a tester, 20 us supply ramp in 100 ns steps
+optran 0 1 1 100n 400u 20u
+let vout = 0
+let up = 0
 op
 let vout = v(vref)
 let up = v(ready) gt 0.6
+let live = vout gt 0.55 and vout lt 0.65 and up
+
+* a failed search leaves its last iterate, from which the power-up can fail as well, so the
+* power-up is repeated once from a clean start
+if live eq 0
+  echo "retry from a clean start"
+  reset
+  optran 0 0 0 100n 400u 20u
+  op
+  let vout = v(vref)
+  let up = v(ready) gt 0.6
+end
 echo "vref = $&vout"
 echo "ready = $&up"
 .endc
@@ -105,7 +121,8 @@ def run(simulator, name, deck):
     except SimulationError as error:
         sys.exit(str(error))
     log = (folder / "ngspice.log").read_text()
-    if re.search(r"(?im)^error|timestep too small", log):
+    # after a retry the first attempt's errors stand in the log, and only the figures can tell
+    if "retry from a clean start" not in log and re.search(r"(?im)^error|timestep too small", log):
         sys.exit(f"ngspice failed in {folder}")
     return log
 

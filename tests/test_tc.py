@@ -11,6 +11,7 @@ SPEC.loader.exec_module(tc)
 
 TEMPERATURES = list(range(0, 90, 5))
 CURVATURE = 1e-6
+NODES = {"va": 0.5683, "xbgr.vb": 0.5682, "pg": 0.4939, "vref": 0.5998}
 
 
 def parabola(temperature):
@@ -23,7 +24,9 @@ def log(trials=(0.62, 0.59, 0.605, 0.598, 0.6), trimmed=0.5998, ready=1, sweep=N
     lines = ["", "Circuit: Sorva temperature coefficient after a 27 C trim", "", "No. of Data Rows : 1"]
     for bit, volts in zip(range(4, -1, -1), trials):
         lines += [f"trial {bit} = {volts}", "No. of Data Rows : 1"]
-    lines += [f"trimmed = {trimmed}", f"ready = {ready}", f"No. of Data Rows : {len(sweep)}",
+    lines += [f"trimmed = {trimmed}", f"ready = {ready}"]
+    lines += [f"node {node} = {volts}" for node, volts in NODES.items()]
+    lines += [f"No. of Data Rows : {len(sweep)}",
               "                                  Sorva temperature coefficient after a 27 C trim",
               "                                  DC transfer characteristic  Fri Dec 25 10:09:16  2026",
               "-" * 80, "Index   temp-sweep      v(vref)         ", "-" * 80]
@@ -146,7 +149,33 @@ def test_command_prints_the_figures(bench):
     assert float(printed["tc_ppm"]) == pytest.approx(CURVATURE * 45 ** 2 / (0.5998 * 85) * 1e6, rel=1e-6)
     assert float(printed["vref_27"]) == 0.5998
     assert printed["code"] == "11"
-    assert "Sorva temperature coefficient" in (folder / "tc.sp").read_text()
+    assert "Sorva temperature coefficient" in (folder / "search.sp").read_text()
+    assert ".nodeset v(va)=0.5683 v(xbgr.vb)=0.5682 v(pg)=0.4939 v(vref)=0.5998" in (folder / "sweep.sp").read_text()
+
+
+def test_sweep_deck_starts_both_halves_at_25():
+    text = tc.deck("header.spice", "netlist.spice", 11, NODES)
+    assert "dc temp 25 85 5" in text and "dc temp 25 0 -5" in text
+    assert "alterparam b3=1" in text and "alterparam b2=1" not in text
+    assert "optran 1 1 1 1u 400u 0" in text
+
+
+def test_parse_reads_a_sweep_in_two_halves():
+    upper = [t for t in TEMPERATURES if t >= 25]
+    lower = [t for t in reversed(TEMPERATURES) if t <= 25]
+    text = log(temperatures=upper, sweep=[f"{parabola(t):.6e}" for t in upper])
+    text += log(temperatures=lower, sweep=[f"{parabola(t):.6e}" for t in lower])
+    _, _, _, sweep = tc.parse(text)
+    assert sweep == pytest.approx([parabola(t) for t in TEMPERATURES], abs=1e-9)
+
+
+def test_parse_fails_where_the_halves_disagree():
+    upper = [t for t in TEMPERATURES if t >= 25]
+    lower = [t for t in reversed(TEMPERATURES) if t <= 25]
+    text = log(temperatures=upper, sweep=[f"{parabola(t):.6e}" for t in upper])
+    text += log(temperatures=lower, sweep=[f"{parabola(t) - 1e-3:.6e}" for t in lower])
+    with pytest.raises(ValueError):
+        tc.parse(text)
 
 
 @pytest.mark.parametrize("case", ["nan in the sweep", "missing sweep line", "one temperature more", "no output"])
@@ -195,3 +224,18 @@ def test_command_fails_on_a_sweep_off_the_operating_point(bench):
 def test_on_branch_reads_the_sweep_at_27(offset, held):
     sweep = [parabola(t) for t in TEMPERATURES]
     assert tc.on_branch(sweep, parabola(27) + offset)[0] is held
+
+
+def test_command_sweeps_whole_where_the_halves_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+
+    def simulate(command, **options):
+        status = 1 if command[2].endswith("/sweep.sp") else 0
+        return subprocess.CompletedProcess(command, status, stdout=log(), stderr="")
+
+    monkeypatch.setattr(tc.subprocess, "run", simulate)
+    tc.main()
+    assert "tc_ppm" in figures(capsys.readouterr().out)
+    assert "dc temp 0 85 5" in (tmp_path / "sweep_whole.sp").read_text()

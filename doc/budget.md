@@ -2,29 +2,29 @@
 
 # Untrimmed VREF sigma budget
 
-Typical corner, 27 C, VDD 1.2 V, code 14. Nominal VREF 599.51 mV.
+Typical corner, 27 C, VDD 1.2 V, code 14. Nominal VREF 599.39 mV.
 
 | Group | Devices | Device sigma | VREF change, one device (mV) | Term (mV) |
 |---|---|---|---|---|
-| q1 | 8 | 2.59 mV | +1.7250 | 4.88 |
-| q2 | 64 | 2.59 mV | -0.1940 | 1.55 |
-| r1 rhigh | 5 | 0.625 % | -0.3230 | 0.72 |
-| r1 rppd | 4 | 0.671 % | -0.0270 | 0.05 |
-| r2a rhigh | 41 | 0.625 % | +0.0270 | 0.17 |
-| r2a rppd | 41 | 0.671 % | +0.0020 | 0.01 |
-| r2b rhigh | 41 | 0.625 % | -0.0740 | 0.47 |
-| r2b rppd | 41 | 0.671 % | -0.0060 | 0.04 |
-| r3 rhigh | 24 | 0.625 % | +0.1450 | 0.71 |
-| r3 rppd | 4 | 0.671 % | +0.0120 | 0.02 |
-| ladder units in at code 14 | 14 | 0.671 % | +0.0120 | 0.04 |
-| mirror pmos a | 1 | 0.697 mV | -0.7610 | 0.76 |
-| mirror pmos b | 1 | 0.697 mV | +2.0660 | 2.07 |
-| mirror pmos c | 1 | 0.697 mV | -1.3120 | 1.31 |
-| degeneration a | 8 | 0.625 % | -0.1880 | 0.53 |
-| degeneration b | 8 | 0.625 % | +0.5130 | 1.45 |
-| degeneration c | 8 | 0.625 % | -0.3250 | 0.92 |
-| amplifier input offset | 1 | 0.393 mV | -2.3420 | 2.34 |
+| q1 | 16 | 2.59 mV | +0.8880 | 3.55 |
+| q2 | 128 | 2.59 mV | -0.1010 | 1.14 |
+| r1 rhigh | 5 | 0.443 % | -0.2380 | 0.53 |
+| r1 rppd | 4 | 0.671 % | -0.0290 | 0.06 |
+| r2a rhigh | 43 | 0.443 % | +0.0170 | 0.11 |
+| r2a rppd | 38 | 0.671 % | +0.0020 | 0.01 |
+| r2b rhigh | 43 | 0.443 % | -0.0490 | 0.32 |
+| r2b rppd | 38 | 0.671 % | -0.0060 | 0.04 |
+| r3 rhigh | 25 | 0.443 % | +0.0730 | 0.36 |
+| r3 rppd | 4 | 0.671 % | +0.0110 | 0.02 |
+| ladder units in at code 14 | 14 | 0.671 % | -0.0140 | 0.05 |
+| mirror pmos a | 1 | 0.489 mV | -0.5470 | 0.55 |
+| mirror pmos b | 1 | 0.489 mV | +1.4910 | 1.49 |
+| mirror pmos c | 1 | 0.489 mV | -0.9490 | 0.95 |
+| degeneration a | 8 | 0.443 % | -0.1320 | 0.37 |
+| degeneration b | 8 | 0.443 % | +0.3590 | 1.02 |
+| degeneration c | 8 | 0.443 % | -0.2290 | 0.65 |
+| amplifier input offset | 1 | 0.384 mV | -2.3650 | 2.36 |
 
-Root sum of squares: 6.54 mV.
+Root sum of squares: 5.01 mV.
 
-Resistor unit sigma from 400 instances under the kit's mismatch library: rhigh 0.625 %, rppd 0.671 %. The npn13G2 term uses the kit's 10 % area sigma per instance, the MOS terms the kit's threshold mismatch alone, and the amplifier term the input offset sigma of the sizing result.
+Resistor unit sigma from 400 instances under the kit's mismatch library: rhigh 0.443 %, rppd 0.671 %. The npn13G2 term uses the kit's 10 % area sigma per instance, the MOS terms the kit's threshold mismatch alone, and the amplifier term the input offset sigma of the sizing result.
