@@ -31,7 +31,7 @@ save v(vref) v(ready) v(vdd)
 * same charge tolerance as the startup bench; steps of 1 us stopped the solver in an npn13G2 at
 * the slow edge of ready on the 1 ms ramp
 option chgtol=1e-16
-tran 1u $&tstop 0 200n
+tran 1u $&tstop 0 500n
 wrdata ramp_wave.txt v(vref) v(ready) v(vdd)
 
 * final value and peak

@@ -29,7 +29,7 @@ save v(vref) v(ready) v(vdd)
 * with the default charge tolerance gear stops with a timestep too small in q1 on some
 * mismatch samples, near 0.5 V of the ramp or at release after power-down
 option chgtol=1e-16
-tran 20n 320u 0 100n
+tran 20n 320u 0 500n
 
 * waveform for the datasheet plot
 wrdata startup_wave.txt v(vref) v(ready)

@@ -28,7 +28,7 @@ Cload vref 0 2p
 save v(vref) v(ready) v(vdd)
 * same charge tolerance as the startup bench
 option chgtol=1e-16
-tran 20n 200u 0 100n
+tran 20n 200u 0 500n
 
 meas tran vfinal avg v(vref) from=180u to=200u
 let half = v(vdd)[length(v(vdd)) - 1] / 2

@@ -41,6 +41,8 @@ Cload vref 0 2p
 .control
 save v(vref) v(trim_done) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 save v(xsorva.code0) v(xsorva.code1) v(xsorva.code2) v(xsorva.code3) v(xsorva.code4) v(xsorva.shift)
+* steps of 1 us, or trtol set back from 1 to 7 with xtrtol, stopped the solver in a core npn13G2
+* during start-up on some mismatch samples
 tran 50n 515u 0 200n
 wrdata trim_wave.txt v(vref) v(trim_done) v(xsorva.code0) v(xsorva.code1) v(xsorva.code2) v(xsorva.code3) v(xsorva.code4) v(xsorva.shift)
 
