@@ -1,0 +1,140 @@
+"""Writes doc/untrimmed.md: the untrimmed VREF over 120 mismatch samples of the extracted core, and the trim reach
+at every corner by calculation (make untrimmed).
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/sorva.toml"
+RUNS = ROOT / "build" / "untrimmed"
+PAGE = ROOT / "doc" / "untrimmed.md"
+SAMPLES = 120
+CORNERS = ["tt", "slow", "fast", "cross_slow", "cross_fast"]
+LAST_CODE = 31
+SPARE_CODES = 3
+FIGURE = re.compile(r"(\w+)=(\S+)")
+
+
+def signoff_sim(benches, corner, samples, out, cores):
+    """Runs signoff sim and returns (exit code, stdout, CPU seconds of its children)."""
+    before = os.times()
+    done = subprocess.run(["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", str(samples),
+                           "--out", str(out), "-j", str(cores)], cwd=ROOT, capture_output=True, text=True)
+    after = os.times()
+    (Path(out) / "sim.log").write_text(done.stdout + done.stderr)
+    return done.returncode, done.stdout, after.children_user - before.children_user + \
+        after.children_system - before.children_system
+
+
+def figures(stdout, bench):
+    """Figures of a plain-corner run from the line that signoff sim prints for it."""
+    lines = [line for line in stdout.splitlines() if line.startswith(f"{bench} ") and ": " in line]
+    if len(lines) != 1:
+        raise SystemExit(f"untrimmed.py: expected one result line of {bench}, found {len(lines)}")
+    items = lines[0].partition(": ")[2].split(", ")
+    if not all(FIGURE.fullmatch(item) for item in items):
+        raise SystemExit(f"untrimmed.py: unreadable result line {lines[0]!r}")
+    return {name: float(value) for name, value in (FIGURE.fullmatch(item).groups() for item in items)}
+
+
+def sample_value(folder):
+    """VREF of one sample, or the reason it has none."""
+    log = folder / "run.log"
+    if not log.exists():
+        return None, "no run log"
+    text = log.read_text(errors="replace")
+    found = re.findall(r"(?m)^vref = (\S+)$", text)
+    if len(found) == 1 and math.isfinite(float(found[0])):
+        return float(found[0]), ""
+    dead = re.search(r"(?m)^dead circuit.*$", text)
+    errors = re.findall(r"(?m)^Error: .*$", text)
+    return None, dead[0] if dead else (errors[0] if errors else "no vref printed")
+
+
+def corner_figures(corner, cores):
+    out = RUNS / f"corner_{corner}"
+    code, stdout, cpu = signoff_sim(["tc", "ladder"], corner, 0, out, cores)
+    if code:
+        raise SystemExit(f"untrimmed.py: tc and ladder failed at {corner}, see {out}/sim.log")
+    return {"code": int(figures(stdout, "tc")["code"]), "lsb_mv": figures(stdout, "ladder")["lsb_mv"], "cpu": cpu}
+
+
+def reach_row(corner, entry, sigma_mv):
+    """Codes to spare below and above at 3 sigma; the end codes catch half an LSB beyond their level."""
+    needed = 3 * sigma_mv / entry["lsb_mv"]
+    below = entry["code"] + 0.5 - needed
+    above = LAST_CODE + 0.5 - entry["code"] - needed
+    largest = min(entry["code"] + 0.5, LAST_CODE + 0.5 - entry["code"]) - SPARE_CODES
+    sigma_limit = largest * entry["lsb_mv"] / 3
+    verdict = "met" if min(below, above) >= SPARE_CODES else "not met"
+    return (f"| {corner} | {entry['code']} | {entry['lsb_mv']:.2f} mV | {needed:.1f} | {below:.1f} | {above:.1f} | "
+            f"{sigma_limit:.2f} mV | {verdict} |"), verdict
+
+
+def main():
+    cores = max(1, min(8, os.cpu_count() or 1))
+    RUNS.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+
+    sample_out = RUNS / "samples"
+    exit_code, _, sample_cpu = signoff_sim(["untrimmed"], "tt", SAMPLES, sample_out, cores)
+    folders = sorted((sample_out / "spec" / "untrimmed").glob("tt_*_sample_*"),
+                     key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if len(folders) != SAMPLES:
+        raise SystemExit(f"untrimmed.py: {len(folders)} sample runs in {sample_out}, expected {SAMPLES}")
+    values, failures = [], []
+    for folder in folders:
+        value, reason = sample_value(folder)
+        if value is None:
+            failures.append((folder.name.rsplit("_", 1)[1], reason))
+        else:
+            values.append(value)
+    if exit_code and not failures:
+        raise SystemExit(f"untrimmed.py: signoff sim failed with every sample read, see {sample_out}/sim.log")
+    count = len(values)
+    mean = sum(values) / count
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (count - 1))
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        corners = dict(zip(CORNERS, pool.map(lambda corner: corner_figures(corner, max(1, cores // 2)), CORNERS)))
+    reach = [reach_row(corner, corners[corner], sigma * 1e3) for corner in CORNERS]
+    cpu_minutes = (sample_cpu + sum(entry["cpu"] for entry in corners.values())) / 60
+
+    lines = [
+        "Generated by `make untrimmed` (doc/untrimmed.py) from `signoff sim` runs, do not edit.", "",
+        "# Untrimmed VREF spread and trim reach", "",
+        f"The untrimmed VREF at code 14 is simulated on {SAMPLES} mismatch samples of the extracted core at tt, "
+        f"27 C and 1.2 V (`signoff sim {CONFIG} untrimmed --corner tt --samples {SAMPLES}`, seeds 1 to {SAMPLES}).",
+        "",
+        "| Samples | With an operating point | Mean | Sigma | Least | Greatest |",
+        "|---|---|---|---|---|---|",
+        f"| {SAMPLES} | {count} | {mean * 1e3:.2f} mV | {sigma * 1e3:.2f} mV | {min(values) * 1e3:.2f} mV | "
+        f"{max(values) * 1e3:.2f} mV |", ""]
+    if failures:
+        lines += ["Samples without an operating point:", "",
+                  "| Sample | Reason |", "|---|---|", *[f"| {name} | {reason} |" for name, reason in failures], ""]
+    else:
+        lines += ["Every sample found its operating point.", ""]
+    lines += [
+        f"The trim reach is calculated at each corner from the nominal code of the tc bench's search and the LSB of "
+        f"the ladder bench, both on the extracted core without mismatch, against the sigma above. A part whose "
+        f"untrimmed VREF is 3 sigma from nominal needs 3 sigma / LSB codes more or fewer, and the end codes catch "
+        f"half an LSB beyond their own level. The row asks for {SPARE_CODES} codes to spare at each end.", "",
+        "| Corner | Nominal code | LSB | Codes for 3 sigma | Spare below | Spare above | Largest sigma | Reach |",
+        "|---|---|---|---|---|---|---|---|", *[row for row, _ in reach], "",
+        f"{SAMPLES} sample runs and {2 * len(CORNERS)} corner runs, {cpu_minutes:.1f} CPU-minutes, "
+        f"{(time.time() - started) / 60:.1f} minutes on {cores} cores.", ""]
+    PAGE.write_text("\n".join(lines))
+    print("\n".join(lines))
+    return 1 if failures or any(verdict != "met" for _, verdict in reach) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -71,20 +71,21 @@ The margin is the distance of the worst figure of the row, over its corners, cro
 
 ## Tools
 
-The project needs ngspice (45), Icarus Verilog (13), Yosys, KLayout (with its Python module), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice (45), Icarus Verilog (13), Yosys, KLayout (with its Python module), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages pinned in `requirements.txt`, and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The sizing flow's path depends on the version of SciPy's SLSQP solver, so the pins are part of the design: the committed sizing result is reproduced with exactly these versions.
 
 ## Use
 
 | Command | Does |
 |---|---|
-| `make` | draws and extracts the core, builds the logic and runs the trim bench at tt, printing VREF, the code found and the time TRIM_DONE rose |
-| `make layout` | draws the core into `build/gds/sorva_bgr.gds`, extracts it and writes the netlist that the benches simulate |
-| `make test` | what CI runs: the unit tests, then `signoff run` on `signoff/sorva.toml` and on `signoff/sorva_bgr.toml` |
-| `make sizing` | reruns the robust sizing flow and rewrites `sizing/result.json` |
-| `python3 -m sizing --recheck` | draws the recorded design values on the current amplifier netlist, judges them again in the sizing oracle and rewrites the result's devices and checks |
+| `make` | draws and extracts the leaf cells, builds the logic and runs the one production trim at tt, printing VREF, the code found and the time TRIM_DONE rose |
+| `make layout` | draws the core, the start-up leg and the comparator into `build/gds/`, extracts them and writes the netlists that the benches simulate |
+| `make test` | what CI runs: the unit tests, the sizing check, then `signoff run` on `signoff/sorva.toml`, `signoff/sorva_bgr.toml`, `signoff/sorva_startup.toml` and `signoff/sorva_comp.toml` |
+| `make sizing_check` | runs the whole sizing flow from an empty `build/sizing_check` and fails where the amplifier and mirror it ends at differ from the netlists |
+| `make sizing` | reruns the robust sizing flow from an empty `build/sizing` and rewrites `sizing/result.json` |
 | `make core`, `make ladder`, `make leakage` | regenerate the core and ladder netlists and the logic's leakage estimate |
 | `make pd_cycling` | regenerates the power-down cycling deck from its fixed seed |
 | `make budget` | rewrites `doc/budget.md`, the untrimmed VREF sigma term by term from one-point sensitivities |
+| `make untrimmed` | runs 120 mismatch samples of the extracted core at tt and the trim reach at every corner, and rewrites `doc/untrimmed.md` |
 | `make plots` | redraws the datasheet plots and the picture of the drawn core in `doc/` |
 | `make crossings` | runs each block's shortest bench at the crossings of the corners, two at a time, and rewrites `doc/crossings.md` |
 | `make flow` | places and routes the trim logic with the stock OpenROAD flow into `build/flow` and prints its slack at the slow and fast corners, its violations and its area |
@@ -94,12 +95,13 @@ The project needs ngspice (45), Icarus Verilog (13), Yosys, KLayout (with its Py
 | Path | Content |
 |---|---|
 | `netlist/` | one hand-written subcircuit a block, except `sorva_core.spice`, `sorva_ladder.spice` and `sorva_logic_leakage.spice`, which are written by the scripts beside them |
-| `layout/` | the KLayout script that draws the core (`sorva_bgr.py`), the reader that gives it every device size, count and net of the schematic (`netlist.py`), the project's own measure of two kit rules (`rules.py`), and the step that turns the extraction into the simulated netlist (`extracted.py`) |
+| `layout/` | the KLayout scripts that draw the core (`sorva_bgr.py`), the start-up leg (`sorva_startup.py`) and the comparator (`sorva_comp.py`), the reader that gives them every device size, count and net of the schematic (`netlist.py`), the project's own measure of two kit rules (`rules.py`), and the step that turns the extraction into the simulated netlist (`extracted.py`) |
 | `rtl/` | trim logic in SystemVerilog and its d_cosim wrapper |
-| `sizing/` | robust geometric-programming sizing of the amplifier and mirrors, and its result |
+| `sizing/` | robust geometric-programming sizing of the amplifier and mirrors, its result, and the comparison of a result with the netlists (`netlists.py`) |
 | `model/` | the chip-level model of VREF and the comparator decision in SystemVerilog (`sorva_model.sv`) |
-| `benches/` | ngspice decks (`pd_cycling.spice` is written by `pd_cycling.py` beside it), the command benches `tc.py` and `model.py` (with the model's Icarus top `model_chip.sv`), and the Icarus testbenches of the trim logic (`fsm_tb.sv`, `fsm_reset_tb.sv`) with their runner `logic.py` |
+| `benches/` | ngspice decks (`pd_cycling.spice` is written by `pd_cycling.py` beside it, `release.spice` runs the start-up leg alone), the command benches `tc.py` and `model.py` (with the model's Icarus top `model_chip.sv`), and the Icarus testbenches of the trim logic (`fsm_tb.sv`, `fsm_reset_tb.sv`) with their runner `logic.py` |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and timing script for the trim logic, and `run.py`, which runs it and prints its figures |
-| `signoff/` | the sign-off configurations (`sorva.toml` for the whole macro, `sorva_bgr.toml` for the drawn core alone), the locked limits copied unchanged, and the pending list |
+| `signoff/` | the sign-off configurations (`sorva.toml` for the whole macro, `sorva_bgr.toml`, `sorva_startup.toml` and `sorva_comp.toml` for each drawn leaf cell alone), the locked limits copied unchanged, and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, design failures, the plots with the script `plots.py` that draws them, the crossings table with its script `crossings.py`, the sigma budget with its script `budget.py`, and the picture of the drawn core with its script `layout_picture.py` |
+| `requirements.txt` | the Python packages that the project imports, pinned |
+| `doc/` | datasheet, design review, design failures, the plots with the script `plots.py` that draws them, the crossings table with its script `crossings.py`, the sigma budget with its script `budget.py`, the 120-sample spread and trim reach with its script `untrimmed.py`, and the picture of the drawn core with its script `layout_picture.py` |

@@ -182,3 +182,60 @@ After the amplifier's start-up devices changed, `python3 -m sizing` found no rob
 ## Untrimmed sigma row missed on the new layout's draws
 
 With the start-up devices added to the amplifier, the 30-sample untrimmed sigma on the extracted core read 8.62 mV against the own row's 7 mV, where the last design read 5.74 mV. The design's sigma did not move. The budget from one-point sensitivities is 6.54 mV (6.52 mV before), and on the schematic, whose mismatch draws for the core and the amplifier are the same before and after the change, 30 samples give 5.93 mV against 5.97 mV. The extracted netlist lists its devices in the extractor's order, so every change of the drawn core hands the draws to other devices. Over 120 samples the last design's extraction gives 6.51 mV and the new one 7.23 mV (one of the 120 runs, sample 39, found no operating point, which the 30 samples of the row do not reach). A 30-sample sigma carries about 0.9 mV at this level, so the row passes or fails with the draw. The row stays on the pending list with its figure. Margin needs the largest term cut, Q1's area mismatch (4.9 mV of the 6.5 mV).
+
+## Sizing flow took another path under a newer SciPy
+
+Run from an empty build folder with SciPy 1.17.1, `python3 -m sizing` repeated the recorded search for six oracle calls. In iteration 2 the nominal program then gave no point for the oracle, where the recorded search had one at 1.668 uA, and after 44 oracle calls the flow ended with no robust point. SciPy 1.16 replaced the Fortran SLSQP, on which the geometric programs run, by a new implementation, and the earlier note on this flow's thirteenth oracle call had the same cause. The Python packages are now pinned in `requirements.txt`, with SciPy at 1.15.3, and every solution is snapped to the design grid (0.05 um, 1 nA, 1 fF) before it reaches the oracle or becomes the next fit's centre, with one BLAS thread and a fixed BLAS kernel. A run from an empty folder then repeats the recorded search in every oracle call and ends at the recorded design: robust 0.99 at 0.881 uA after 45 oracle calls in 12 iterations, with every drawn size the same and the fitted coefficients within 1e-15 of the recorded ones. `sizing/result.json` is written by `make sizing`, the `--recheck` path is gone, and `make sizing_check` in CI repeats the run and compares its drawn amplifier and mirror with the netlists. The flow still depends on its solver's version, which the pins hold but do not remove.
+
+## Amplifier offset target of 0.30 mV not reached
+
+The spread budget asked for an amplifier offset sigma of about 0.30 mV. The flow found no robust point at any target under 0.38 mV: targets of 0.30 mV with wider bounds on the pair and load, 0.35 mV, 0.30 mV with 1 um minimum widths in the bias devices, and 0.36, 0.37 and 0.38 mV. Each time the oracle's phase margin came out at 44 to 64 degrees against the 68.7 degrees the fits promised, and the tail and sink copies were off by up to 1.7 times. A mirror-leg target three times the area (1.15/600) gave no point, nor did a degeneration target of 0.25 %, nor leg targets of 1.25 and 1.3. A leg target of 1.2 converged only with its constraints relaxed by 1.62 in log, at a phase margin of 12 degrees, and was rejected, because the flow accepts such heavily relaxed points. The amplifier is sized at 0.384 mV (0.393 mV before) with the mirror legs at twice their area, and the budget is met with the larger Q1 instead.
+
+## Untrimmed bench found no operating point on some draws
+
+Over 120 mismatch samples of the extracted core at tt, the untrimmed bench with `optran 1 1 1 1u 400u 0` found no operating point on 8 draws (samples 4, 7, 20, 26, 37, 51, 72 and 73, four of them among the row's 30). Newton from zero failed, gmin and source stepping stopped on singular matrices in the rhigh strings, and the transient fallback, started at the full supply from the last iterate, ended with a step too small in an npn13G2. The same happened on the schematic when one rppd part of R1 was moved by its sigma for the budget. The bench now skips Newton from zero, which left gmin stepping nowhere to go, and its last resort is a power-up as on a tester, a 20 us supply ramp in 100 ns steps (`optran 0 1 1 100n 400u 20u`). Every one of the 120 samples then finds its operating point, 18 of them by the power-up (`make untrimmed`). The budget's one-point deck also repeats the power-up once from a clean start (`reset`), because on the moved rppd part of R3 the power-up from the last iterate of the failed stepping still stopped, and from a clean start it settles at 599.40 mV with ready high. signoff takes any ngspice error in a log as a failed run, so the untrimmed bench cannot retry and carries one attempt. The decks with a DC sweep keep `optran 1 1 1 1u 400u 0`: with a supply ramp in optran, the tc deck's temperature sweep read 0 V at 27 C, and without Newton its trim search stopped at tt.
+
+## Release bench read a lumped mirror leg
+
+The release bench first drove pg from one diode-connected device of twenty legs' width (81 um) over rhigh strings of twenty legs' width. At the same gate voltage it carried 1.8 times the current of twenty real legs, so the start-up reference, an eighth-scale copy of a real leg, stood against a leg current that was too low, and the release read 0.22, 0.25 and 0.29 of a leg at slow, tt and fast, above the own row's 0.28 at fast. The bench now drives pg through a buffer from one leg drawn with the core's own devices, and reads 0.168, 0.178 and 0.187.
+
+## CI over its CPU budget
+
+A clean CI run took 200 CPU-min against the 90 allowed, 117 of them in the 55 trim runs, 39 in the start-up benches and 12 in the PD cycling bench. Two changes are kept, and no limit, row, corner or sample changed with them.
+
+Every coupling below 1 fF between two nets other than vss and vdd is now written by `layout/extracted.py` as a capacitor to vss at each end, one a net. On the core that is 3616 of 3726 couplings (0.48 pF of 4.94 pF), and on the start-up block 205. Every net keeps its total capacitance, the couplings to vdd and those of 1 fF or more stay as they are, and the pex check passes on both cells. The trim deck's matrix fell from 58258 to 38212 non-zeroes, fill-in included, and a transient iteration takes about a quarter less CPU. The start-up, start-up from power-down and ramp benches now take steps of at most 500 ns (100, 100 and 200 ns before), and the PD cycling bench 5 us (2 us before). Most of their steps fall on the edges of the supply and of PD, where the error control sets the step, and between the edges the limit alone held them short.
+
+| Bench | Runs in CI | tt before (CPU s) | tt after (CPU s) | CI runs before (CPU s) | CI runs after (CPU s) |
+|---|---|---|---|---|---|
+| trim | 55 | 79.2 | 61.1 | 4148 | 3329 |
+| startup | 35 | 22.6 | 10.6 | 921 | 331 |
+| startup_pd | 25 | 14.3 | 5.6 | 421 | 135 |
+| ramp | 9 | 43.9 | 17.9 | 158 | 58 |
+| pd_cycling | 5 | 84.1 | 50.3 | 464 | 277 |
+
+The tt figures come from before and after runs side by side on the same machine, the trim's from `/usr/bin/time signoff sim signoff/sorva.toml trim --corner tt --samples 0 -j 1` and the others' from ngspice alone on the decks that the same command wrote. The CI runs are every corner and sample of the bench's rows, `signoff sim signoff/sorva.toml BENCH -j 3`, with the lumped netlists given through `-D extracted` and `-D startup_extracted`. The start-up benches' sets before the change ran while other work loaded the machine, so their totals overstate the saving somewhat.
+
+The trim at tt reads code 15, VREF 599.672 mV and TRIM_DONE 305.05 us after TRIM_MODE both before and after. Over the 55 runs every row's figure is unchanged: VREF from 599.174 mV (cross_slow) to 601.409 mV (tt, sample 5), codes from 7 to 27. 54 runs find the same code, with VREF within 1 uV. Slow sample 4 went from code 17 (601.042 mV) to 16 (599.476 mV). Its last decision is taken with VREF 0.276 mV above VTGT in every setting tried, which on that draw lies within microvolts of the comparator's offset, so its code follows any change of the netlist or of the steps. With the full extraction it reads 17 at steps of 50, 100 and 200 ns and 16 at 1 us, and with the couplings lumped 16 at 50 ns as well.
+
+The start-up rows moved as follows, each figure being the worst over the row's runs.
+
+| Row | Runs | Before | After | Largest move of one run, share of margin |
+|---|---|---|---|---|
+| startup_mismatch | 10 | 41.89 us | 41.39 us | 0.9 % |
+| startup_settled_for_trim | 5 | 73.68 us | 73.23 us | 0.9 % |
+| startup_peak | 5 | 0.60 % | 0.66 % | 0.6 % |
+| startup_from_power_down_slow_hot | 10 | 35.63 us | 35.23 us | 0.7 % |
+| startup_from_power_down_settled_for_trim | 5 | 67.58 us | 67.00 us | 0.9 % |
+| startup_from_power_down_peak | 5 | 0.61 % | 0.66 % | 0.6 % |
+| startup_ramps | 9 | 33.62 us | 33.59 us | 0.0 % |
+| startup_ramps_peak | 9 | 1.05 % | 1.05 % | 0.6 % |
+| startup_pd_cycling | 5 | 43.75 us | 46.76 us | 6.5 % |
+| startup_pd_cycling_peak | 5 | 1.14 % | 1.09 % | 2.1 % |
+
+No run of the other start-up rows moved by more than 0.9 % of its row's margin. The settling after PD cycling moved most (slow, 37.14 to 40.79 us), because the 1 mV crossing is interpolated between steps that may now be 5 us long. Both planted faults of the start-up block are still caught: with the hold returned to VDD the peak reads 39.5 % at tt and 20.3 % at fast, and with the leg never released the start-up rows find no value. At tt the lumping moved the loop's phase margin from 73.58 to 73.44 degrees, PSRR at 1 kHz from 56.49 to 56.40 dB and the line slope from 1.377 to 1.378 mV/V, and left the supply current at 3.602 uA.
+
+These settings were tried and not kept.
+
+- `set xtrtol=7`. When a circuit holds XSPICE A devices, ngspice cuts trtol from 7 to 1 for the whole circuit, which only tightens the analog steps. On the full extraction, setting it back cut the trim's iterations at tt from 22191 to 13327 with 1 us steps. On the lumped netlist 2 of the 55 runs (slow sample 5, cross_slow sample 10) then stopped with a timestep too small in a Q2 npn13G2 (x426) while the core started, and so did tt with 200 ns and 500 ns steps. The start-up benches' `chgtol=1e-16` avoided the stop at tt but took 79 s there, about what the trim took before. Of the 53 runs that finished, 3 changed their code.
+- Steps of 1 us in the trim bench. On the full extraction they took a sixth less CPU than 200 ns on slow sample 4 (72.2 against 87.5 s), and steps of 2 or 5 us saved about 3 % more. With the lumped netlist slow sample 4 stopped in the same device 5.8 us into the supply ramp, and slow sample 3 went from code 13 to 12.
+- Steps of 1 us in the start-up bench took more CPU than 500 ns (more steps rejected) and moved its peak from 0.17 to 0.24 %, and 10 us in the PD cycling bench took as long as 5 us.
