@@ -47,8 +47,9 @@ let idle = 1
 let step = 0
 
 * near balance both gear and the default charge tolerance stop at the clock edges with a
-* timestep too small on inp, so this bench integrates by the trapezoidal rule at 1e-16 C
-option method=trap chgtol=1e-16
+* timestep too small on inp, so this bench integrates by the trapezoidal rule at 1e-16 C; on the
+* extracted cell one slow sample still stopped there until the truncation error was held to trtol 1
+option method=trap chgtol=1e-16 trtol=1
 while step lt 9
   let mid = (lo + hi) / 2
   alter vtgt = $&mid

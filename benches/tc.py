@@ -53,19 +53,22 @@ echo "ready = $&up"
 .end
 """
 
-# the search finds its operating points as a tester does, by a power-up when gmin and source stepping fail
+# every operating point at 27 C is found as a tester does, by a power-up when gmin and source stepping fail
 SEARCH_OPERATING = """* a power-up, 20 us supply ramp in 100 ns steps, where gmin and source stepping fail
 optran 1 1 1 100n 400u 20u"""
 
 # the sweep starts from the search's operating point at 27 C, in two halves from 25 C, or where that
 # fails in one from 0 C; from scratch, gmin stepping landed on points 1 to 16 mV off the search's VREF
 # at four corners, and with a supply ramp in optran every point after the first read 0 V
-SWEEP_OPERATING = """optran 1 1 1 1u 400u 0"""
-SWEEP_HALVES = """dc temp {middle} {last} {step}
+SWEEP_HALVES = """optran 1 1 1 1u 400u 0
+reset
+dc temp {middle} {last} {step}
 print v(vref)
 dc temp {middle} {first} -{step}
 print v(vref)"""
-SWEEP_WHOLE = """dc temp {first} {last} {step}
+SWEEP_WHOLE = """optran 1 1 1 1u 400u 0
+reset
+dc temp {first} {last} {step}
 print v(vref)"""
 NODES = ["va", "xbgr.vb", "pg", "vref"]
 NODE_PRINT = "\n".join(f"let node = v({node})\necho \"node {node} = $&node\"" for node in NODES)
@@ -94,7 +97,7 @@ def deck(header, netlist, code=None, nodes=None, halves=True):
     nodeset = ".nodeset " + " ".join(f"v({node})={volts}" for node, volts in nodes.items())
     sweep = (SWEEP_HALVES if halves else SWEEP_WHOLE).format(first=TEMPERATURES[0], middle=MIDDLE,
                                                              last=TEMPERATURES[-1], step=TEMPERATURES.step)
-    return DECK.format(header=header, netlist=netlist, nodeset=nodeset, operating=SWEEP_OPERATING, search=search,
+    return DECK.format(header=header, netlist=netlist, nodeset=nodeset, operating=SEARCH_OPERATING, search=search,
                        sweep=sweep)
 
 

@@ -157,7 +157,7 @@ def test_sweep_deck_starts_both_halves_at_25():
     text = tc.deck("header.spice", "netlist.spice", 11, NODES)
     assert "dc temp 25 85 5" in text and "dc temp 25 0 -5" in text
     assert "alterparam b3=1" in text and "alterparam b2=1" not in text
-    assert "optran 1 1 1 1u 400u 0" in text
+    assert "optran 1 1 1 1u 400u 0\nreset\ndc temp 25 85 5" in text
 
 
 def test_parse_reads_a_sweep_in_two_halves():

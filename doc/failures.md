@@ -239,3 +239,11 @@ These settings were tried and not kept.
 - `set xtrtol=7`. When a circuit holds XSPICE A devices, ngspice cuts trtol from 7 to 1 for the whole circuit, which only tightens the analog steps. On the full extraction, setting it back cut the trim's iterations at tt from 22191 to 13327 with 1 us steps. On the lumped netlist 2 of the 55 runs (slow sample 5, cross_slow sample 10) then stopped with a timestep too small in a Q2 npn13G2 (x426) while the core started, and so did tt with 200 ns and 500 ns steps. The start-up benches' `chgtol=1e-16` avoided the stop at tt but took 79 s there, about what the trim took before. Of the 53 runs that finished, 3 changed their code.
 - Steps of 1 us in the trim bench. On the full extraction they took a sixth less CPU than 200 ns on slow sample 4 (72.2 against 87.5 s), and steps of 2 or 5 us saved about 3 % more. With the lumped netlist slow sample 4 stopped in the same device 5.8 us into the supply ramp, and slow sample 3 went from code 13 to 12.
 - Steps of 1 us in the start-up bench took more CPU than 500 ns (more steps rejected) and moved its peak from 0.17 to 0.24 %, and 10 us in the PD cycling bench took as long as 5 us.
+
+## Temperature sweep left the search's operating point
+
+On the core with Q1 of 16, the tc bench failed at four of the five corners. At tt the search found no operating point at its third trial (code 12), and at slow and cross_fast the temperature sweep, started from scratch at 0 C, read 4.6 mV and 16.4 mV off the search's VREF at 27 C. From scratch, gmin stepping lands on points of the DC equations that are not the powered-up circuit's, and in a DC sweep ngspice goes on from whatever point it landed on. The search now falls back to a power-up (`optran 1 1 1 100n 400u 20u`) where gmin and source stepping fail, and prints its operating point at 27 C. A second deck then holds the code found, gives that operating point as `.nodeset`, and sweeps from 25 C up to 85 C and from 25 C down to 0 C. Where either half fails or the two disagree at 25 C, it sweeps once from 0 C, and a sweep that reads more than 0.2 mV off the search's VREF at 27 C still fails the bench. The box TC then reads 7.8, 6.1, 37.7, 12.6 and 25.5 ppm/C at tt, slow, fast, cross_slow and cross_fast (`signoff sim signoff/sorva.toml tc --corner CORNER --samples 0`), cross_fast through the whole sweep. A supply ramp in optran cannot serve the sweep, because with it every point after the first read 0 V. Tighter tolerances (reltol 1e-6, vntol 1 nV) made the sweep at cross_fast fail outright, and 1 C steps still jumped by 0.35 mV between 25 and 24 C.
+
+## Ladder bench's later operating points fell to zero current
+
+With the couplings lumped, the ladder bench's first operating point at tt fell back to ngspice's transient and stopped with a step too small. With a power-up for that point, each later point, taken after an `alter` of the code or the test current, started again from scratch by gmin stepping and landed on VREF 0 V with ready low. The bench is now one transient: a power-up, then plateaus of 50 us at code 0 with and without the 1 uA test current, and at codes 15, 16 and 31, each read over its last 10 us. It reads a switch of 22.78, 19.41 and 30.99 Ohm and a step of 1.032, 1.024 and 0.918 LSB at tt, slow and fast, against 22.78 Ohm and 1.038 LSB at tt from the operating points before the lumping, in about 12 s of CPU a corner.
