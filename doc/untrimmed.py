@@ -126,7 +126,7 @@ def main():
         f"The trim reach is calculated at each corner from the nominal code of the tc bench's search and the LSB of "
         f"the ladder bench, both on the extracted core without mismatch, against the sigma above. A part whose "
         f"untrimmed VREF is 3 sigma from nominal needs 3 sigma / LSB codes more or fewer, and the end codes catch "
-        f"half an LSB beyond their own level. The row asks for {SPARE_CODES} codes to spare at each end.", "",
+        f"half an LSB beyond their own level. The trim range is budgeted for {SPARE_CODES} codes to spare at each end.", "",
         "| Corner | Nominal code | LSB | Codes for 3 sigma | Spare below | Spare above | Largest sigma | Reach |",
         "|---|---|---|---|---|---|---|---|", *[row for row, _ in reach], "",
         f"{SAMPLES} sample runs and {2 * len(CORNERS)} corner runs, {cpu_minutes:.1f} CPU-minutes, "

@@ -6,7 +6,7 @@ UNIT = "rppd w=1u l=7.5u"
 RHIGH_UNIT = "rhigh w=2.8u l=49u"
 SWITCH = "sg13_lv_nmos w=20u l=0.13u ng=4"
 R3_UNITS = 25
-R3_RPPD_UNITS = 4
+R3_RPPD_UNITS = 5
 
 # bit, units, top node, bottom node
 SEGMENTS = [(4, 16, "n4", "n3"), (3, 8, "n3", "n2"), (2, 4, "n2", "n1"), (1, 2, "n1", "n0"), (0, 1, "n0", "nh")]

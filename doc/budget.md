@@ -2,29 +2,29 @@
 
 # Untrimmed VREF sigma budget
 
-Typical corner, 27 C, VDD 1.2 V, code 14. Nominal VREF 599.39 mV.
+Typical corner, 27 C, VDD 1.2 V, code 14. Nominal VREF 601.22 mV.
 
-| Group | Devices | Device sigma | VREF change, one device (mV) | Term (mV) |
+| Group | Devices | Device sigma | VREF change, every device moved (mV) | Term (mV) |
 |---|---|---|---|---|
-| q1 | 16 | 2.59 mV | +0.8880 | 3.55 |
-| q2 | 128 | 2.59 mV | -0.1010 | 1.14 |
-| r1 rhigh | 5 | 0.443 % | -0.2380 | 0.53 |
-| r1 rppd | 4 | 0.671 % | -0.0290 | 0.06 |
-| r2a rhigh | 43 | 0.443 % | +0.0170 | 0.11 |
-| r2a rppd | 38 | 0.671 % | +0.0020 | 0.01 |
-| r2b rhigh | 43 | 0.443 % | -0.0490 | 0.32 |
-| r2b rppd | 38 | 0.671 % | -0.0060 | 0.04 |
-| r3 rhigh | 25 | 0.443 % | +0.0730 | 0.36 |
-| r3 rppd | 4 | 0.671 % | +0.0110 | 0.02 |
-| ladder units in at code 14 | 14 | 0.671 % | -0.0140 | 0.05 |
-| mirror pmos a | 1 | 0.489 mV | -0.5470 | 0.55 |
-| mirror pmos b | 1 | 0.489 mV | +1.4910 | 1.49 |
-| mirror pmos c | 1 | 0.489 mV | -0.9490 | 0.95 |
-| degeneration a | 8 | 0.443 % | -0.1320 | 0.37 |
-| degeneration b | 8 | 0.443 % | +0.3590 | 1.02 |
-| degeneration c | 8 | 0.443 % | -0.2290 | 0.65 |
-| amplifier input offset | 1 | 0.384 mV | -2.3650 | 2.36 |
+| q1 | 16 | 2.59 mV | +14.891 | 3.72 |
+| q2 | 128 | 2.59 mV | -13.618 | 1.20 |
+| r1 rhigh | 5 | 0.443 % | -1.190 | 0.53 |
+| r1 rppd | 4 | 0.671 % | -0.114 | 0.06 |
+| r2a rhigh | 43 | 0.443 % | +0.764 | 0.12 |
+| r2a rppd | 38 | 0.671 % | +0.081 | 0.01 |
+| r2b rhigh | 43 | 0.443 % | -2.108 | 0.32 |
+| r2b rppd | 38 | 0.671 % | -0.222 | 0.04 |
+| r3 rhigh | 25 | 0.443 % | +2.482 | 0.50 |
+| r3 rppd | 5 | 0.671 % | +0.059 | 0.03 |
+| ladder units in at code 14 | 14 | 0.671 % | +0.165 | 0.04 |
+| mirror pmos a | 1 | 0.489 mV | -0.548 | 0.55 |
+| mirror pmos b | 1 | 0.489 mV | +1.496 | 1.50 |
+| mirror pmos c | 1 | 0.489 mV | -0.951 | 0.95 |
+| degeneration a | 8 | 0.443 % | -1.055 | 0.37 |
+| degeneration b | 8 | 0.443 % | +2.889 | 1.02 |
+| degeneration c | 8 | 0.443 % | -1.831 | 0.65 |
+| amplifier input offset | 1 | 0.384 mV | -2.371 | 2.37 |
 
-Root sum of squares: 5.01 mV.
+Root sum of squares: 5.16 mV.
 
 Resistor unit sigma from 400 instances under the kit's mismatch library: rhigh 0.443 %, rppd 0.671 %. The npn13G2 term uses the kit's 10 % area sigma per instance, the MOS terms the kit's threshold mismatch alone, and the amplifier term the input offset sigma of the sizing result.

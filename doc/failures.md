@@ -247,3 +247,7 @@ On the core with Q1 of 16, the tc bench failed at four of the five corners. At t
 ## Ladder bench's later operating points fell to zero current
 
 With the couplings lumped, the ladder bench's first operating point at tt fell back to ngspice's transient and stopped with a step too small. With a power-up for that point, each later point, taken after an `alter` of the code or the test current, started again from scratch by gmin stepping and landed on VREF 0 V with ready low. The bench is now one transient: a power-up, then plateaus of 50 us at code 0 with and without the 1 uA test current, and at codes 15, 16 and 31, each read over its last 10 us. It reads a switch of 22.78, 19.41 and 30.99 Ohm and a step of 1.032, 1.024 and 0.918 LSB at tt, slow and fast, against 22.78 Ohm and 1.038 LSB at tt from the operating points before the lumping, in about 12 s of CPU a corner.
+
+## Core centred one code high on its extraction
+
+With Q1 of 16 the schematic reads 599.39 mV at code 14, but the extracted core reads about 1.5 mV less, so the trim found code 15 at tt and code 20 at cross_fast, where 3 sigma of the untrimmed spread then left under 2 codes to spare at the top. R3 now has one more rppd unit, exactly one LSB of the ladder, which moves VREF up by one code at every code. The tc bench's search then finds codes 14, 14, 14, 10 and 19 at tt, slow, fast, cross_slow and cross_fast (`signoff sim signoff/sorva.toml tc --corner CORNER --samples 0`). At cross_fast 3 sigma of the 120-sample spread (5.07 mV) still leaves 2.9 codes to spare, against the 3 budgeted (`make untrimmed`), and the one-point budget allows 5.01 mV there. That reach stays short by a tenth of a code.
