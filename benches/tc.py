@@ -163,12 +163,19 @@ def parse_sweep(log):
     return number(trimmed[1]), number(ready[1]) > 0.5, sweep
 
 
-def parse(log):
+def parse_search(log):
+    """Code found by the search, VREF at 27 C after it and whether ready rose."""
     trials = {int(bit): number(value) for bit, value in re.findall(r"(?m)^trial (\d) = (\S+)", log)}
-    if len(trials) != 5:
+    trimmed = re.search(r"(?m)^trimmed = (\S+)", log)
+    ready = re.search(r"(?m)^ready = (\S+)", log)
+    if len(trials) != 5 or not trimmed or not ready:
         raise ValueError(f"incomplete ngspice output: {len(trials)} trials")
     code = sum(1 << bit for bit, volts in trials.items() if volts <= TARGET)
-    return (code, *parse_sweep(log))
+    return code, number(trimmed[1]), number(ready[1]) > 0.5
+
+
+def parse(log):
+    return (parse_search(log)[0], *parse_sweep(log))
 
 
 def simulate(text, name, folder, stop=True):
@@ -190,26 +197,20 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     search = simulate(deck(header, netlist), "search", folder)
-    trials = {int(bit): number(value) for bit, value in re.findall(r"(?m)^trial (\d) = (\S+)", search)}
-    if len(trials) != 5:
-        raise ValueError(f"incomplete ngspice output: {len(trials)} trials")
-    code = sum(1 << bit for bit, volts in trials.items() if volts <= TARGET)
+    code, trimmed, ready = parse_search(search)
     print(f"code = {code}")
-    trimmed, ready = (re.search(rf"(?m)^{name} = (\S+)", search) for name in ("trimmed", "ready"))
-    if not trimmed or not ready:
-        raise ValueError("incomplete ngspice output: no trimmed VREF")
-    trimmed, ready = number(trimmed[1]), number(ready[1]) > 0.5
     if not (0.55 < trimmed < 0.65 and ready):
         print(f"dead circuit: vref {trimmed} V, ready {ready}")
         return
     output = swept(header, netlist, code, operating_point(search), folder, "sweep")
     (folder / "tc.log").write_text(search + output)
-    held, at_27 = on_branch(parse(search + output)[3], trimmed)
+    sweep = parse_sweep(output)[2]
+    held, at_27 = on_branch(sweep, trimmed)
     if not held:
         sys.exit(f"the temperature sweep reads {at_27} V at 27 C against {trimmed} V after the search, "
                  f"so it left the operating point")
     print(f"vref_27 = {trimmed}")
-    print(f"tc_ppm = {box_tc(parse(search + output)[3], trimmed)}")
+    print(f"tc_ppm = {box_tc(sweep, trimmed)}")
 
 
 if __name__ == "__main__":
