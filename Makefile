@@ -17,7 +17,8 @@ build/rtl/sorva_trim.vvp: $(RTL_SOURCES)
 	iverilog -g2012 -Wall -s sorva_trim_cosim -o $@ $(RTL_SOURCES)
 
 # drawn leaf cells; the kit's pcells need klayout itself, not the python module
-layout: gds build/extracted/sorva_bgr_simulated.spice build/extracted/sorva_startup_simulated.spice
+layout: gds build/extracted/sorva_bgr_simulated.spice build/extracted/sorva_startup_simulated.spice \
+		build/extracted/sorva_comp_simulated.spice
 
 gds: build/gds/sorva_bgr.gds build/gds/sorva_startup.gds build/gds/sorva_comp.gds
 
@@ -40,6 +41,10 @@ build/extracted/sorva_startup_simulated.spice: build/gds/sorva_startup.gds netli
 
 build/gds/sorva_comp.gds: layout/sorva_comp.py layout/netlist.py netlist/sorva_comp.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sorva_comp.py
+
+build/extracted/sorva_comp_simulated.spice: build/gds/sorva_comp.gds netlist/sorva_comp.spice layout/extracted.py
+	signoff extract $(COMP_CONFIG) sorva_comp -D extracted=
+	python3 layout/extracted.py build/extracted/sorva_comp.spice $@ --no-npn
 
 # main job: one production trim at the typical corner
 trim: rtl layout

@@ -5,12 +5,12 @@ Sorva production trim at 27 C with the trim FSM in the loop
 Vsupply supply 0 pwl(0 0 1u 0 11u {vdd})
 Rsupply supply vdd 10
 
-* tester: 600 mV target, 25 kHz clock from 60 us, trim mode from 115 us to 465 us, which is
-* the datasheet's 100 us after VDD is in range
+* tester: 600 mV target, 25 kHz clock from 60 us, trim mode from 115 us, the datasheet's 100 us
+* after VDD is in range, to 430 us, 10 us after TRIM_DONE; VREF read over the last 5 us
 Vtarget target 0 0.6
 Rtarget target vtgt 1k
 Ctarget vtgt 0 5p
-Vmode mode 0 pwl(0 0 115u 0 115.1u {vdd} 465u {vdd} 465.1u 0)
+Vmode mode 0 pwl(0 0 115u 0 115.1u {vdd} 430u {vdd} 430.1u 0)
 Rmode mode trim_mode 1k
 Vclock clock 0 pulse(0 {vdd} 60u 100n 100n 19.9u 40u)
 Rclock clock trim_clk 1k
@@ -43,18 +43,18 @@ save v(vref) v(trim_done) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 save v(xsorva.code0) v(xsorva.code1) v(xsorva.code2) v(xsorva.code3) v(xsorva.code4) v(xsorva.shift)
 * steps of 1 us, or trtol set back from 1 to 7 with xtrtol, stopped the solver in a core npn13G2
 * during start-up on some mismatch samples
-tran 50n 515u 0 200n
+tran 50n 480u 0 200n
 wrdata trim_wave.txt v(vref) v(trim_done) v(xsorva.code0) v(xsorva.code1) v(xsorva.code2) v(xsorva.code3) v(xsorva.code4) v(xsorva.shift)
 
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let done = -1
-meas tran done when v(trim_done)=$&half rise=1 from=115u to=465u
-meas tran vout avg v(vref) from=510u to=515u
-meas tran bit0 find v(trim0) at=515u
-meas tran bit1 find v(trim1) at=515u
-meas tran bit2 find v(trim2) at=515u
-meas tran bit3 find v(trim3) at=515u
-meas tran bit4 find v(trim4) at=515u
+meas tran done when v(trim_done)=$&half rise=1 from=115u to=430u
+meas tran vout avg v(vref) from=475u to=480u
+meas tran bit0 find v(trim0) at=480u
+meas tran bit1 find v(trim1) at=480u
+meas tran bit2 find v(trim2) at=480u
+meas tran bit3 find v(trim3) at=480u
+meas tran bit4 find v(trim4) at=480u
 let code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half)
 let done_us = (done - 115e-6) * 1e6
 

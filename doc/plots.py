@@ -86,8 +86,10 @@ def line_plot():
     for corner in ("tt", "slow", "fast"):
         folder = simulate("line", corner)
         slope = printed((folder / "run.log").read_text(), "slope_mv_v")
+        # columns: time, VDD, time, VREF, time, ready; the supply ramps from 150 to 350 us
         data = np.loadtxt(folder / "line_sweep.txt")
-        axes.plot(data[:, 0], data[:, 1] * 1e3, marker=".", label=f"{corner}, {slope:.1f} mV/V")
+        ramp = (data[:, 0] >= 150e-6) & (data[:, 0] <= 350e-6)
+        axes.plot(data[ramp, 1], data[ramp, 3] * 1e3, label=f"{corner}, {slope:.1f} mV/V")
     finish(figure, axes, "VDD (V)", "VREF (mV)", "Line regulation at code 14, extracted core", "line.png")
 
 

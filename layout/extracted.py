@@ -31,7 +31,7 @@ def farads(text):
     return float(match[1]) * SCALE.get(match[2].lower(), 1.0)
 
 
-def cold(text):
+def cold(text, npn=True):
     lines, count = [], 0
     for line in text.splitlines():
         match = NPN.match(line)
@@ -40,8 +40,10 @@ def cold(text):
                 raise SystemExit(f"extracted.py: selft already set: {line}")
             line, count = f"{match[1]} selft=0", count + 1
         lines.append(line)
-    if not count:
+    if npn and not count:
         raise SystemExit("extracted.py: no npn13G2 in the extracted netlist")
+    if not npn and count:
+        raise SystemExit("extracted.py: npn13G2 in a cell given as without them")
     return lines, count
 
 
@@ -77,10 +79,13 @@ def lumped(lines):
 
 
 def main():
-    source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    arguments = [argument for argument in sys.argv[1:] if argument != "--no-npn"]
+    if len(arguments) != 2:
+        raise SystemExit("usage: extracted.py SOURCE TARGET [--no-npn]")
+    source, target = Path(arguments[0]), Path(arguments[1])
     if not source.is_file():
         raise SystemExit(f"extracted.py: {source} is missing")
-    lines, count = cold(source.read_text())
+    lines, count = cold(source.read_text(), "--no-npn" not in sys.argv[1:])
     lines, moved = lumped(lines)
     target.write_text("\n".join(lines) + "\n")
     print(f"wrote {target}, selft=0 on {count} npn13G2, {moved} couplings under {LUMP_BELOW * 1e15:g} fF "

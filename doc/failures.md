@@ -189,11 +189,11 @@ Run from an empty build folder with SciPy 1.17.1, `python3 -m sizing` repeated t
 
 ## Amplifier offset target of 0.30 mV not reached
 
-The spread budget asked for an amplifier offset sigma of about 0.30 mV. The flow found no robust point at any target under 0.38 mV: targets of 0.30 mV with wider bounds on the pair and load, 0.35 mV, 0.30 mV with 1 um minimum widths in the bias devices, and 0.36, 0.37 and 0.38 mV. Each time the oracle's phase margin came out at 44 to 64 degrees against the 68.7 degrees the fits promised, and the tail and sink copies were off by up to 1.7 times. A mirror-leg target three times the area (1.15/600) gave no point, nor did a degeneration target of 0.25 %, nor leg targets of 1.25 and 1.3. A leg target of 1.2 converged only with its constraints relaxed by 1.62 in log, at a phase margin of 12 degrees, and was rejected, because the flow accepts such heavily relaxed points. The amplifier is sized at 0.384 mV (0.393 mV before) with the mirror legs at twice their area, and the budget is met with the larger Q1 instead.
+The spread budget asked for an amplifier offset sigma of about 0.30 mV. The flow found no robust point at any target under 0.38 mV: targets of 0.30 mV with wider bounds on the pair and load, 0.35 mV, 0.30 mV with 1 um minimum widths in the bias devices, and 0.36, 0.37 and 0.38 mV. Each time the oracle's phase margin came out at 44 to 64 degrees against the 68.7 degrees the fits promised, and the tail and sink copies were off by up to 1.7 times. A mirror-leg target three times the area (1.15/600) gave no point, nor did a degeneration target of 0.25 %, nor leg targets of 1.25 and 1.3. A leg target of 1.2 converged only with its constraints relaxed by 1.62 in log, at a phase margin of 12 degrees, and was rejected, because the flow accepts such heavily relaxed points. The amplifier is sized at 0.384 mV (0.393 mV before) with the mirror legs at twice their area. With Q1 of 16 the one-point budget comes to 5.16 mV, over the aim of 5.0 mV, with the amplifier's 2.37 mV its second term after Q1's 3.72 mV.
 
 ## Untrimmed bench found no operating point on some draws
 
-Over 120 mismatch samples of the extracted core at tt, the untrimmed bench with `optran 1 1 1 1u 400u 0` found no operating point on 8 draws (samples 4, 7, 20, 26, 37, 51, 72 and 73, four of them among the row's 30). Newton from zero failed, gmin and source stepping stopped on singular matrices in the rhigh strings, and the transient fallback, started at the full supply from the last iterate, ended with a step too small in an npn13G2. The same happened on the schematic when one rppd part of R1 was moved by its sigma for the budget. The bench now skips Newton from zero, which left gmin stepping nowhere to go, and its last resort is a power-up as on a tester, a 20 us supply ramp in 100 ns steps (`optran 0 1 1 100n 400u 20u`). Every one of the 120 samples then finds its operating point, 18 of them by the power-up (`make untrimmed`). The budget's one-point deck also repeats the power-up once from a clean start (`reset`), because on the moved rppd part of R3 the power-up from the last iterate of the failed stepping still stopped, and from a clean start it settles at 599.40 mV with ready high. signoff takes any ngspice error in a log as a failed run, so the untrimmed bench cannot retry and carries one attempt. The decks with a DC sweep keep `optran 1 1 1 1u 400u 0`: with a supply ramp in optran, the tc deck's temperature sweep read 0 V at 27 C, and without Newton its trim search stopped at tt.
+Over 120 mismatch samples of the extracted core at tt, the untrimmed bench with `optran 1 1 1 1u 400u 0` found no operating point on 8 draws (samples 4, 7, 20, 26, 37, 51, 72 and 73, four of them among the row's 30). Newton from zero failed, gmin and source stepping stopped on singular matrices in the rhigh strings, and the transient fallback, started at the full supply from the last iterate, ended with a step too small in an npn13G2. The same happened on the schematic when one rppd part of R1 was moved by its sigma for the budget. The bench now skips Newton from zero, which left gmin stepping nowhere to go, and its last resort is a power-up as on a tester, a 20 us supply ramp in 100 ns steps (`optran 0 1 1 100n 400u 20u`). Every one of the 120 samples then finds its operating point, 18 of them by the power-up, and after the core was re-centred (see below) again all 120, 21 by the power-up (`make untrimmed`). The budget's one-point deck also repeats the power-up once from a clean start (`reset`), because on the moved rppd part of R3 the power-up from the last iterate of the failed stepping still stopped, and from a clean start it settles at 599.40 mV with ready high. signoff takes any ngspice error in a log as a failed run, so the untrimmed bench cannot retry and carries one attempt. The decks with a DC sweep keep `optran 1 1 1 1u 400u 0`: with a supply ramp in optran, the tc deck's temperature sweep read 0 V at 27 C, and without Newton its trim search stopped at tt.
 
 ## Release bench read a lumped mirror leg
 
@@ -250,4 +250,12 @@ With the couplings lumped, the ladder bench's first operating point at tt fell b
 
 ## Core centred one code high on its extraction
 
-With Q1 of 16 the schematic reads 599.39 mV at code 14, but the extracted core reads about 1.5 mV less, so the trim found code 15 at tt and code 20 at cross_fast, where 3 sigma of the untrimmed spread then left under 2 codes to spare at the top. R3 now has one more rppd unit, exactly one LSB of the ladder, which moves VREF up by one code at every code. The tc bench's search then finds codes 14, 14, 14, 10 and 19 at tt, slow, fast, cross_slow and cross_fast (`signoff sim signoff/sorva.toml tc --corner CORNER --samples 0`). At cross_fast 3 sigma of the 120-sample spread (5.07 mV) still leaves 2.9 codes to spare, against the 3 budgeted (`make untrimmed`), and the one-point budget allows 5.01 mV there. That reach stays short by a tenth of a code.
+With Q1 of 16 the schematic reads 599.39 mV at code 14, but the extracted core reads about 1.5 mV less, so the trim found code 15 at tt and code 20 at cross_fast, where 3 sigma of the untrimmed spread then left under 2 codes to spare at the top. R3 now has one more rppd unit, exactly one LSB of the ladder, which moves VREF up by one code at every code. The tc bench's search then finds codes 14, 14, 14, 10 and 19 at tt, slow, fast, cross_slow and cross_fast (`signoff sim signoff/sorva.toml tc --corner CORNER --samples 0`). At cross_fast 3 sigma of the 120-sample spread (5.07 mV) still leaves 2.9 codes to spare, against the 3 budgeted (`make untrimmed`), where a sigma of 5.01 mV would leave 3. That reach stays short by a tenth of a code.
+
+## Line bench's DC sweep found no operating point
+
+The line bench swept the supply from 1.14 to 1.32 V in a DC sweep, whose first point at cross_slow failed gmin and source stepping and ngspice's transient fallback in the clean-clone run of the re-centred core. The bench now powers up to 1.14 V as a tester does, holds until 150 us, ramps to 1.32 V by 350 us and holds, and reads VREF over the last 10 us of each plateau. The slope reads 1.42, 0.87, 3.32, 1.47 and 1.75 mV/V at tt, slow, fast, cross_slow and cross_fast against 10 mV/V, where the DC sweep read 1.38 mV/V at tt (`signoff sim signoff/sorva.toml line --corner CORNER --samples 0`).
+
+## CI still over its CPU budget
+
+The clean-clone run of the re-centred core took 104 CPU-min (6178 s of user and 60 s of system time, 15.9 min on 8 cores). Two more changes were made. The comparator's extraction now goes through `layout/extracted.py` as well (`--no-npn`), which lumps 431 of its couplings: its bench at tt took 15.1 s against 16.3 s with the same offset (0.039 mV) and a kick of 1.173 against 1.209 mV, and the trim at tt 58.5 s against 63.6 s with the same code and VREF. The trim bench now lowers TRIM_MODE 10 us after TRIM_DONE (430 us) and ends at 480 us instead of 515 us, with the same settling time before VREF is read: at tt, slow and cross_fast it finds the same codes (14, 14, 19), VREF (599.70, 600.61 and 599.53 mV) and TRIM_DONE time (305.05 us after TRIM_MODE). The figure of the run after these changes is in the README.
