@@ -16,15 +16,16 @@ build/rtl/sorva_trim.vvp: $(RTL_SOURCES)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s sorva_trim_cosim -o $@ $(RTL_SOURCES)
 
-# drawn leaf cells; the kit's pcells need klayout itself, not the python module
-layout: gds build/extracted/sorva_bgr_simulated.spice build/extracted/sorva_startup_simulated.spice \
-		build/extracted/sorva_comp_simulated.spice
+# drawn leaf cells; the kit's pcells need klayout itself, not the python module, and each run a temp
+# folder of its own, because the pcell library writes and removes fixed file names there
+KLAYOUT := TMPDIR=$$(mktemp -d) KLAYOUT_PATH=$(KLAYOUT_PATH) klayout
+layout: gds build/extracted/sorva_bgr_simulated.spice build/extracted/sorva_startup_simulated.spice
 
 gds: build/gds/sorva_bgr.gds build/gds/sorva_startup.gds build/gds/sorva_comp.gds
 
 build/gds/sorva_bgr.gds: layout/sorva_bgr.py layout/netlist.py netlist/sorva_bgr.spice netlist/sorva_core.spice \
 		netlist/sorva_amp.spice netlist/sorva_ladder.spice
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sorva_bgr.py
+	$(KLAYOUT) -zz -r layout/sorva_bgr.py
 
 # the extraction that the benches simulate, with the npn13G2 self-heating off as in the schematic
 build/extracted/sorva_bgr_simulated.spice: build/gds/sorva_bgr.gds netlist/sorva_bgr.spice netlist/sorva_core.spice \
@@ -33,18 +34,14 @@ build/extracted/sorva_bgr_simulated.spice: build/gds/sorva_bgr.gds netlist/sorva
 	python3 layout/extracted.py build/extracted/sorva_bgr.spice $@
 
 build/gds/sorva_startup.gds: layout/sorva_startup.py layout/netlist.py netlist/sorva_startup.spice
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sorva_startup.py
+	$(KLAYOUT) -zz -r layout/sorva_startup.py
 
 build/extracted/sorva_startup_simulated.spice: build/gds/sorva_startup.gds netlist/sorva_startup.spice layout/extracted.py
 	signoff extract $(STARTUP_CONFIG) sorva_startup -D extracted=
 	python3 layout/extracted.py build/extracted/sorva_startup.spice $@
 
 build/gds/sorva_comp.gds: layout/sorva_comp.py layout/netlist.py netlist/sorva_comp.spice
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sorva_comp.py
-
-build/extracted/sorva_comp_simulated.spice: build/gds/sorva_comp.gds netlist/sorva_comp.spice layout/extracted.py
-	signoff extract $(COMP_CONFIG) sorva_comp -D extracted=
-	python3 layout/extracted.py build/extracted/sorva_comp.spice $@ --no-npn
+	$(KLAYOUT) -zz -r layout/sorva_comp.py
 
 # main job: one production trim at the typical corner
 trim: rtl layout

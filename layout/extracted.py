@@ -31,7 +31,7 @@ def farads(text):
     return float(match[1]) * SCALE.get(match[2].lower(), 1.0)
 
 
-def cold(text, npn=True):
+def cold(text):
     lines, count = [], 0
     for line in text.splitlines():
         match = NPN.match(line)
@@ -40,10 +40,8 @@ def cold(text, npn=True):
                 raise SystemExit(f"extracted.py: selft already set: {line}")
             line, count = f"{match[1]} selft=0", count + 1
         lines.append(line)
-    if npn and not count:
+    if not count:
         raise SystemExit("extracted.py: no npn13G2 in the extracted netlist")
-    if not npn and count:
-        raise SystemExit("extracted.py: npn13G2 in a cell given as without them")
     return lines, count
 
 
@@ -79,13 +77,10 @@ def lumped(lines):
 
 
 def main():
-    arguments = [argument for argument in sys.argv[1:] if argument != "--no-npn"]
-    if len(arguments) != 2:
-        raise SystemExit("usage: extracted.py SOURCE TARGET [--no-npn]")
-    source, target = Path(arguments[0]), Path(arguments[1])
+    source, target = Path(sys.argv[1]), Path(sys.argv[2])
     if not source.is_file():
         raise SystemExit(f"extracted.py: {source} is missing")
-    lines, count = cold(source.read_text(), "--no-npn" not in sys.argv[1:])
+    lines, count = cold(source.read_text())
     lines, moved = lumped(lines)
     target.write_text("\n".join(lines) + "\n")
     print(f"wrote {target}, selft=0 on {count} npn13G2, {moved} couplings under {LUMP_BELOW * 1e15:g} fF "

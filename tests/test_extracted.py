@@ -38,19 +38,3 @@ def test_selft_already_set_fails(tmp_path):
     source = tmp_path / "twice.spice"
     source.write_text(CASE.read_text().replace("X0 va va vss vss npn13g2 nx=1", "X0 va va vss vss npn13g2 nx=1 selft=0"))
     assert run(source, tmp_path / "out.spice").returncode != 0
-
-
-def test_cell_without_npn_passes_when_told(tmp_path):
-    source = tmp_path / "comp.spice"
-    source.write_text(".subckt sorva_comp vdd vss a b\nX1 a b vss vss sg13_lv_nmos w=1u l=1u\nC1 a b 0.2f\n.ends sorva_comp\n")
-    target = tmp_path / "out.spice"
-    result = subprocess.run([sys.executable, str(SCRIPT), str(source), str(target), "--no-npn"],
-                            capture_output=True, text=True)
-    assert result.returncode == 0
-    assert "C1 a b" not in target.read_text()
-
-
-def test_npn_in_a_cell_told_without_them_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CASE), str(tmp_path / "out.spice"), "--no-npn"],
-                            capture_output=True, text=True)
-    assert result.returncode != 0

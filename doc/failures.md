@@ -258,4 +258,4 @@ The line bench swept the supply from 1.14 to 1.32 V in a DC sweep, whose first p
 
 ## CI still over its CPU budget
 
-The clean-clone run of the re-centred core took 104 CPU-min (6178 s of user and 60 s of system time, 15.9 min on 8 cores). Two more changes were made. The comparator's extraction now goes through `layout/extracted.py` as well (`--no-npn`), which lumps 431 of its couplings: its bench at tt took 15.1 s against 16.3 s with the same offset (0.039 mV) and a kick of 1.173 against 1.209 mV, and the trim at tt 58.5 s against 63.6 s with the same code and VREF. The trim bench now lowers TRIM_MODE 10 us after TRIM_DONE (430 us) and ends at 480 us instead of 515 us, with the same settling time before VREF is read: at tt, slow and cross_fast it finds the same codes (14, 14, 19), VREF (599.70, 600.61 and 599.53 mV) and TRIM_DONE time (305.05 us after TRIM_MODE). The figure of the run after these changes is in the README.
+The clean-clone run of the re-centred core took 104 CPU-min (6178 s of user and 60 s of system time, 15.9 min on 8 cores). The trim bench now lowers TRIM_MODE 10 us after TRIM_DONE (430 us) and ends at 480 us instead of 515 us, with the same settling time before VREF is read. At tt, slow and cross_fast it finds the same codes (14, 14, 19), VREF (599.70, 600.61 and 599.53 mV) and TRIM_DONE time (305.05 us after TRIM_MODE), and until 430 us it integrates exactly as before. Lumping the comparator's couplings as well cut its bench at tt from 16.3 to 15.1 s and the trim at tt from 63.6 to 58.5 s, but in the next clean-clone run slow sample 7 of the trim then stopped with a step too small in a Q2 npn13G2 5.7 us into the supply ramp. `chgtol=1e-16` let that sample finish but doubled the trim's CPU, and `gmin=1e-11` moved VREF at tt by 0.38 mV, so the comparator's lumping was taken out again. The figure of the run after these changes is in the README.
