@@ -3,8 +3,9 @@ Sorva design review
 
 The plan was reviewed before design work (findings 1 to 11), three cases were added while the
 first circuit was built (S1 to S3), the revision after the first circuit was reviewed in a
-second round (findings 12 to 17), and the plan beyond the specification in a third, of which
-finding 23 is closed here. The first circuit's own review found two serious faults, T1 and T2.
+second round (findings 12 to 17), the plan beyond the specification in a third, of which
+finding 23 is closed here, and the macro's budgets in a fourth, of which findings 25 to 27 are
+closed here. The first circuit's own review found two serious faults, T1 and T2.
 Each is kept below with its severity, the fix taken and the run that covers it. Serious findings
 break the function at some corner; margin findings cost accuracy or correct a number.
 
@@ -205,8 +206,8 @@ Second round and the first circuit's faults
      - The sigma is budgeted term by term (table below), and its largest terms were cut: Q1 of 8,
        amplifier offset 0.39 mV, R1 and R3 from 2 um by 35 um rhigh units.
      - own row untrimmed_sigma_budget (at most 7 mV, 30 samples at tt)
-     - 8.62 mV over 30 samples on the extracted core as drawn now, against 6.54 mV budgeted
-       (missed, on the pending list: the draws, not the design, moved; see the budget below).
+     - 5.99 mV over 30 samples on the extracted core with Q1 of 16, against 5.01 mV budgeted (met;
+       see finding 25 and the budget below). With Q1 of 8 the row read 8.62 mV.
    * - 15
      - vref_trimmed_mismatch is locked to tt, slow and fast, so the case that failed at cross_fast
        is never rerun, and the CI time is not restated.
@@ -232,8 +233,8 @@ Second round and the first circuit's faults
      - One-point sensitivities times each device's sigma (``make budget``); sample runs confirm the
        total only.
      - the budget below
-     - Budget 6.54 mV against 8.62 mV over 30 samples of this layout and 5.93 mV on the
-       schematic.
+     - Budget 5.01 mV with Q1 of 16 (6.54 mV with Q1 of 8) against 5.99 mV over 30 samples and
+       5.10 mV over 120 samples of the extracted core.
 
 Third round: beyond the specification
 -------------------------------------
@@ -266,6 +267,66 @@ The plan's section on work beyond the specification was reviewed once more. Find
        peaks 0.91 % above final and is within 1 mV after 27.2 us, as after the 10 us pulse
        (0.91 % and 24.2 us). Over the five corners 0.31 to 0.91 % and 24.2 to 40.4 us.
 
+Fourth round: the macro's budgets
+---------------------------------
+
+The plan's budgets for the whole macro were reviewed after the start-up repair. Findings 25 to 27
+are closed here; 28 and 29 concern the sampled low-power mode and the macro top cell, which are
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 24 18 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Measured
+   * - 25
+     - Every term of the budget but Q1 and Q2 sums to 4.07 mV, and twice the HBT units alone gives
+       about 5.6 mV once the core is re-centred. At cross_fast (code 19, LSB 1.63 mV) 3 codes to
+       spare at 3 sigma need a sigma of at most 5.16 mV.
+     - serious
+     - Q1 of 16 units a site and Q2 of 128, the mirror legs and degeneration strings at twice the
+       area, the core re-centred (R2A and R2B of 43 rhigh and 38 rppd units). The sizing flow found
+       no robust amplifier under 0.38 mV of offset sigma, so that term stays at 2.36 mV. The core
+       is redrawn at most 0.09 mm2.
+     - the budget below; untrimmed_sigma_budget; trim code rows at five corners; the reach by
+       calculation in ``make untrimmed``; own row core_area in ``signoff/sorva_bgr.toml``
+     - Budget 5.01 mV against the aim of 5.0 mV. 30 samples of the extracted core give 5.99 mV
+       (row met, 7 mV), and 120 samples 5.10 mV with every operating point found. Core 273.5 um by
+       260.5 um, 71240 um2.
+   * - 26
+     - With Q1 of 16 the eight start-up detectors pass half of Q1's current against the
+       eighth-leg reference and keeper, so ready may never rise at the cold corners, and va falls
+       to about 0.476 V at fast, 85 C, under the amplifier's stated input range.
+     - serious
+     - Sixteen detectors, one for each unit of Q1, and the reference kept at an eighth of a leg
+       (0.5 um by 5 um with 1.6 MOhm of rhigh). The input range is restated as 0.46 to 0.70 V in
+       the amplifier's netlist, with the tail's headroom at that crossing.
+     - release_fraction in ``signoff/sorva_startup.toml`` (the leg alone, against one leg drawn
+       with the core's devices); the start-up rows on samples; a headroom reading at fast, 85 C
+       and 1.14 V
+     - Release at 0.178, 0.168 and 0.187 of a leg at tt, slow and fast (row 0.08 to 0.28). The
+       start-up rows pass on samples at slow, fast, slow 85 C and fast 0 C in CI and at both
+       crossings by ``signoff sim`` (at most 42.8 us to 1 % and 0.84 % overshoot). At fast,
+       85 C and 1.14 V va is 0.476 V and the tail 0.465 V, 0.167 V above the tail sink's
+       saturation voltage (schematic, ``signoff sim signoff/sorva.toml untrimmed --corner fast
+       --at vdd=1.14 --schematic`` with the operating point printed).
+   * - 27
+     - CI took 95 CPU-min on one machine and 200 on another, and the later steps add cells and
+       benches, while a 2-core machine at half speed would pass the 120-minute stop.
+     - serious
+     - Couplings under 1 fF lumped to vss in the simulated extraction, longer steps in the
+       start-up and power-down cycling benches, the ladder bench as one transient, the sizing
+       flow checked in CI at about 2.5 CPU-min. Each change is a design-failure note with its
+       figures before and after.
+     - the CPU figure of the clean-clone run in the README
+     - 102.3 CPU-min (6057 s of user and 78 s of system time), 16.4 min on 8 cores, in the
+       clean-clone run: over the 90 of this step and the project's 100, so the finding stays open.
+
 Untrimmed VREF sigma budget
 ---------------------------
 
@@ -278,53 +339,56 @@ from the kit's threshold mismatch, and the amplifier term from the sizing result
 =============================== ======= ============ ================ ===========
 Group                           Devices Device sigma One device (mV)  Term (mV)
 =============================== ======= ============ ================ ===========
-Q1                              8       2.59 mV VBE  +1.725           4.88
-Q2                              64      2.59 mV VBE  -0.194           1.55
-amplifier input offset          1       0.393 mV     -2.342           2.34
-mirror pmos b                   1       0.697 mV     +2.066           2.07
-degeneration b (rhigh)          8       0.625 %      +0.513           1.45
-mirror pmos c                   1       0.697 mV     -1.312           1.31
-degeneration c (rhigh)          8       0.625 %      -0.325           0.92
-mirror pmos a                   1       0.697 mV     -0.761           0.76
-R1 rhigh                        5       0.625 %      -0.323           0.72
-R3 rhigh                        24      0.625 %      +0.145           0.71
-degeneration a (rhigh)          8       0.625 %      -0.188           0.53
-R2B rhigh                       41      0.625 %      -0.074           0.47
-R2A rhigh                       41      0.625 %      +0.027           0.17
-rppd parts and ladder units     104     0.671 %      under 0.03       0.08
+Q1                              16      2.59 mV VBE  +0.888           3.55
+amplifier input offset          1       0.384 mV     -2.365           2.36
+mirror pmos b                   1       0.489 mV     +1.491           1.49
+Q2                              128     2.59 mV VBE  -0.101           1.14
+degeneration b (rhigh)          8       0.443 %      +0.359           1.02
+mirror pmos c                   1       0.489 mV     -0.949           0.95
+degeneration c (rhigh)          8       0.443 %      -0.229           0.65
+mirror pmos a                   1       0.489 mV     -0.547           0.55
+R1 rhigh                        5       0.443 %      -0.238           0.53
+degeneration a (rhigh)          8       0.443 %      -0.132           0.37
+R3 rhigh                        25      0.443 %      +0.073           0.36
+R2B rhigh                       43      0.443 %      -0.049           0.32
+R2A rhigh                       43      0.443 %      +0.017           0.11
+rppd parts and ladder units     98      0.671 %      under 0.03       0.09
 =============================== ======= ============ ================ ===========
 
-The root sum of squares is 6.54 mV (6.52 mV before the start-up change). The 30-sample run on
-the extracted core gives 8.62 mV (``signoff sim signoff/sorva.toml untrimmed --corner tt``), where
-the last layout gave 5.74 mV. The extractor lists the devices in its own order, so each change of
-the drawn core hands the mismatch draws to other devices, and a 30-sample sigma carries about
-0.9 mV here. Over 120 samples the last layout gives 6.51 mV and this one 7.23 mV (119 runs, one
-without an operating point), and the schematic, whose draws did not move, gives 5.97 mV before
-and 5.93 mV after the change over 30 samples. The row untrimmed_sigma_budget stands on the pending
-list. Margin needs the Q1 term cut.
+The root sum of squares is 5.01 mV, against 6.54 mV for the core with Q1 of 8 and the aim of
+5.0 mV. Q1 of 16 units a site cut its term from 4.88 to 3.55 mV, and the mirror legs and
+degeneration strings at twice the area cut theirs by about 1.4. The amplifier's offset stayed at
+2.36 mV: the sizing flow found no robust point for an offset sigma under 0.38 mV (see the design
+failures). The 30-sample run on the extracted core gives 5.99 mV against the own row's 7 mV
+(``signoff sim signoff/sorva.toml untrimmed --corner tt``), and the 120-sample run of
+``make untrimmed`` is in the datasheet.
 
 Reach at each corner
 --------------------
 
-The reach is the distance from the nominal code to code 0 and to code 31, in mV at that corner's
-LSB (ladder bench, extracted core), over the budgeted sigma of 6.54 mV.
+The reach is calculated at each corner from the nominal code of the tc bench's search and the LSB
+of the ladder bench, both on the extracted core without mismatch, against 3 times the sigma of
+120 samples of the extracted core (5.07 mV, ``make untrimmed``). The end codes catch half an LSB
+beyond their own level, and 3 codes are budgeted to spare at each end.
 
-=========== ============ ======== =============== ================ ========== ===========
-Corner      Nominal code LSB (mV) To code 0 (mV)  To code 31 (mV)  Down       Up
-=========== ============ ======== =============== ================ ========== ===========
-tt          14           1.87     26.2            31.8             4.0 sigma  4.9 sigma
-slow        13           1.56     20.2            28.0             3.1 sigma  4.3 sigma
-fast        15           2.54     38.0            40.6             5.8 sigma  6.2 sigma
-cross_slow  11           2.25     24.8            45.1             3.8 sigma  6.9 sigma
-cross_fast  19           1.63     30.9            19.5             4.7 sigma  3.0 sigma
-=========== ============ ======== =============== ================ ========== ===========
+=========== ============ ======== ================= =========== =========== ===============
+Corner      Nominal code LSB (mV) Codes for 3 sigma Spare below Spare above Largest sigma
+=========== ============ ======== ================= =========== =========== ===============
+tt          14           1.82     8.4               6.1         9.1         6.96 mV
+slow        14           1.51     10.1              4.4         7.4         5.79 mV
+fast        14           2.47     6.2               8.3         11.3        9.46 mV
+cross_slow  10           2.19     6.9               3.6         14.6        5.48 mV
+cross_fast  19           1.58     9.6               9.9         2.9         5.01 mV
+=========== ============ ======== ================= =========== =========== ===============
+
+At cross_fast the top keeps 2.9 codes, a tenth of a code short of the budget.
 
 Trim error budget
 -----------------
 
-The trim error is half an LSB at res bcs (1.27 mV at fast), 3 sigma of the comparator's offset and
+The trim error is half an LSB at res bcs (1.24 mV at fast), 3 sigma of the comparator's offset and
 input-referred noise in root sum of squares (3 x (0.39 mV, 30 uV) = 1.17 mV at fast), four closed
-switches at the leg current (4 x 31 Ohm x 1.3 uA = 0.16 mV) and settling (0.1 mV), 2.70 mV against
+switches at the leg current (4 x 31 Ohm x 1.3 uA = 0.16 mV) and settling (0.1 mV), 2.67 mV against
 3 mV. The noise is an estimate from ``.noise`` of the preamplifier and the StrongARM's input pair
 (comp_noise bench), because ngspice has no periodic noise analysis and its devices are silent in
 transient. The kit's poly resistors were checked to make noise in ``.noise``
@@ -334,8 +398,10 @@ VREF's own noise was left out of this budget. From ``.noise`` on VREF with its 2
 bench) it is 228, 226 and 235 uV rms from 10 Hz to 100 kHz at tt, slow and fast, mostly the flicker
 noise of PMOS devices in the core, and the density has fallen to 450 nV/sqrt(Hz) at 100 kHz, where
 VREF's own 600 kOhm and 2 pF roll it off. Taken as 3 x 235 uV = 0.71 mV in root sum of squares
-with the comparator's term, it raises that term to 1.37 mV and the trim error to 2.90 mV, still
-inside 3 mV. This is an estimate from ``.noise`` for the same reason as above.
+with the comparator's term, it raises that term to 1.37 mV and the trim error to 2.87 mV, still
+inside 3 mV. This is an estimate from ``.noise`` for the same reason as above. VREF's noise comes
+from runs on the core with Q1 of 8 and was not repeated on this core; the comparator's noise reads
+22.6, 20.1 and 28.4 uV on its extraction in the clean-clone run.
 
 Planted faults
 --------------

@@ -9,8 +9,8 @@ A Banba current-mode core with npn13G2 diodes in a 1:8 ratio makes a current tha
 
    +-------------+  va, vb   +-------------+
    | sorva_core  |---------->|  sorva_amp  |
-   | Q1 8x       |           |  two-stage  |
-   | Q2 64x      |<----------|  Miller     |
+   | Q1 16x      |           |  two-stage  |
+   | Q2 128x     |<----------|  Miller     |
    | R1 R2A R2B  |  pg       +-------------+
    | PMOS mirror |   ^
    +------+------+   +------ sorva_startup --- ready --+
@@ -33,41 +33,41 @@ The datasheet is `doc/datasheet.md`. The review of the plan and the figures that
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone. The core (`sorva_bgr`: core, amplifier and ladder) is drawn by `layout/sorva_bgr.py`, and every bench that contains it simulates its extracted layout with capacitance. The start-up block and the comparator are simulated from their transistor netlists and the logic as RTL in ngspice's d_cosim. The chip-level model runs in Icarus on parameters taken from block simulations of the same netlists, the trim logic's own testbenches run the RTL in Icarus, and the routed logic is timed by OpenSTA after the kit's stock OpenROAD flow. The Source column says which.
+The figures below are from one run of `.ci/run` on a clean clone. The core (`sorva_bgr`: core, amplifier and ladder), the start-up leg and the comparator are drawn by the scripts in `layout/`, and every bench that contains them simulates their extracted layouts with capacitance, couplings under 1 fF taken to vss. The logic runs as RTL in ngspice's d_cosim. The chip-level model runs in Icarus on parameters taken from block simulations of the same netlists, the trim logic's own testbenches run the RTL in Icarus, and the routed logic is timed by OpenSTA after the kit's stock OpenROAD flow. The Source column says which.
 
 | Row | Limit | tt | slow | fast | Margin | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| VREF after trim | 600 mV ± 3 mV | 599.55 mV (code 14) | 599.59 mV (code 13) | 600.55 mV (code 15) | 2.45 mV | extracted | trim |
-| VREF after trim, 10 samples a corner | 600 mV ± 3 mV | 599.29 to 600.54 mV | 599.10 to 600.83 mV | 598.90 to 600.72 mV | 1.90 mV | extracted | trim |
-| Trim code, 10 samples a corner (own row, also at cross_slow and cross_fast) | 1 to 30 | 8 to 21 | 7 to 21 | 10 to 21 | 2 codes (28 at cross_fast) | extracted | trim |
-| Box TC, 0 to 85 C | 100 ppm/C, 60 at tt | 1.3 ppm/C | 17.6 ppm/C | 39.2 ppm/C | 58.7 ppm/C at tt | extracted | tc |
-| Supply current, comparator idle | 9 uA at tt (5 uA stretch) | 4.51 uA | | | 4.49 uA (0.49 uA to the stretch) | extracted | idd |
-| PSRR at 1 kHz | 40 dB | 66.1 dB | 57.4 dB | 57.6 dB | 17.4 dB | extracted | psrr |
-| Loop phase margin | 55 deg | 71.3 deg | 71.4 deg | 71.7 deg | 14.9 deg (69.9 at cross_slow) | extracted | loop |
-| Start-up to 1 %, ramp then power-down | 100 us | 32.0 us | 40.6 us | 24.6 us | 57.0 us (43.0 on a slow sample) | extracted | startup |
-| Start-up overshoot, ramp then power-down (own row) | 10 % | 0.22 % | 0.13 % | 0.63 % | 9.3 points (0.73 % on a slow 85 C sample) | extracted | startup |
-| Settling to 0.1 mV before the first trim decision (own row) | 150 us | 60.6 us | 76.0 us | 46.3 us | 74.0 us | extracted | startup |
-| Start-up from the fall of PD, PD held high through the ramp (own row) | 100 us | 25.6 us | 33.8 us | 18.6 us | 64.2 us (35.8 on a slow 85 C sample) | extracted | startup_pd |
-| Start-up overshoot, PD held high through the ramp (own row) | 10 % | 0.22 % | 0.13 % | 0.63 % | 9.3 points | extracted | startup_pd |
-| Overshoot after ramps of 1 us, 100 us and 1 ms (own row) | 10 % | 0.22 % | 2.82 % | 0.64 % | 7.2 points (slow, 1 ms) | extracted | ramp |
-| Settling to 1 % after the end of those ramps (own row) | 100 us | 24.9 us | 33.2 us | 17.8 us | 66.8 us (slow, 1 us) | extracted | ramp |
-| Overshoot after every release of ten PD pulses, 1 us to 5 ms (own row, all five corners) | 10 % | 0.49 % | 0.31 % | 0.91 % | 9.1 points | extracted | pd_cycling |
-| Settling to 1 mV after those releases (own row, all five corners) | 100 us | 32.7 us | 37.6 us | 27.2 us | 59.6 us (40.4 at cross_fast) | extracted | pd_cycling |
-| Untrimmed VREF sigma, 30 samples (own row, pending) | 7 mV | 8.62 mV | | | missed by 1.62 mV | extracted | untrimmed |
-| Comparator offset sigma, 20 samples (own row) | 0.5 mV | 0.32 mV | 0.29 mV | 0.39 mV | 0.11 mV | schematic | comp |
-| Comparator noise, estimate from .noise (own row) | 88 uV | 23.7 uV | 21.1 uV | 29.9 uV | 58 uV | schematic | comp_noise |
-| Ladder switch resistance (own row) | 40 Ohm | 22.9 Ohm | 19.5 Ohm | 31.0 Ohm | 9.0 Ohm | extracted | ladder |
-| Step from code 15 to 16 (own row) | 0.8 to 1.2 LSB | 1.04 LSB | 1.05 LSB | 0.92 LSB | 0.12 LSB | extracted | ladder |
-| Line regulation, VDD 1.14 to 1.32 V, code 14 (own row) | 10 mV/V | 0.24 mV/V | -0.70 mV/V | 2.87 mV/V | 7.1 mV/V | extracted | line |
+| VREF after trim | 600 mV ± 3 mV | 599.70 mV (code 14) | 600.61 mV (code 14) | 599.57 mV (code 14) | 2.21 mV (cross_slow) | extracted | trim |
+| VREF after trim, 10 samples a corner | 600 mV ± 3 mV | 599.08 to 600.31 mV | 598.78 to 600.43 mV | 598.75 to 601.01 mV | 1.75 mV (1.65 at cross_slow) | extracted | trim |
+| Trim code, 10 samples a corner (own row, also at cross_slow and cross_fast) | 1 to 30 | 10 to 19 | 9 to 19 | 10 to 18 | 5 codes (25 at cross_fast) | extracted | trim |
+| Box TC, 0 to 85 C | 100 ppm/C, 60 at tt | 8.0 ppm/C | 5.9 ppm/C | 37.8 ppm/C | 52.0 ppm/C at tt | extracted | tc |
+| Supply current, comparator idle | 9 uA at tt (5 uA stretch) | 3.60 uA | | | 5.40 uA (1.40 uA to the stretch) | extracted | idd |
+| PSRR at 1 kHz | 40 dB | 56.1 dB | 59.6 dB | 54.4 dB | 5.1 dB (fast, 85 C, 1.14 V) | extracted | psrr |
+| Loop phase margin | 55 deg | 73.4 deg | 72.7 deg | 74.3 deg | 17.7 deg | extracted | loop |
+| Start-up to 1 %, ramp then power-down | 100 us | 32.7 us | 41.0 us | 25.5 us | 57.2 us (slow 85 C sample) | extracted | startup |
+| Start-up overshoot, ramp then power-down (own row) | 10 % | 0.18 % | 0.07 % | 0.67 % | 9.3 points (0.73 % on a slow 85 C sample) | extracted | startup |
+| Settling to 0.1 mV before the first trim decision (own row) | 150 us | 58.2 us | 68.0 us | 46.0 us | 65.7 us (slow 85 C sample) | extracted | startup |
+| Start-up from the fall of PD, PD held high through the ramp (own row) | 100 us | 26.2 us | 33.7 us | 19.4 us | 63.7 us (slow 85 C sample) | extracted | startup_pd |
+| Start-up overshoot, PD held high through the ramp (own row) | 10 % | 0.19 % | 0.07 % | 0.67 % | 9.3 points | extracted | startup_pd |
+| Overshoot after ramps of 1 us, 100 us and 1 ms (own row) | 10 % | 0.18 % | 0.95 % | 0.67 % | 9.1 points (slow, 1 ms) | extracted | ramp |
+| Settling to 1 % after the end of those ramps (own row) | 100 us | 26.0 us | 33.7 us | 19.0 us | 66.3 us (slow, 1 us) | extracted | ramp |
+| Overshoot after every release of ten PD pulses, 1 us to 5 ms (own row, all five corners) | 10 % | 0.59 % | 0.46 % | 1.06 % | 8.9 points | extracted | pd_cycling |
+| Settling to 1 mV after those releases (own row, all five corners) | 100 us | 35.9 us | 41.0 us | 29.1 us | 52.9 us (cross_fast) | extracted | pd_cycling |
+| Untrimmed VREF sigma, 30 samples (own row) | 7 mV | 5.45 mV | | | 1.55 mV | extracted | untrimmed |
+| Comparator offset sigma, 20 samples (own row) | 0.5 mV | 0.28 mV | 0.26 mV | 0.33 mV | 0.17 mV | extracted | comp |
+| Comparator noise, estimate from .noise (own row) | 88 uV | 22.6 uV | 20.1 uV | 28.4 uV | 59.6 uV | extracted | comp_noise |
+| Ladder switch resistance (own row) | 40 Ohm | 22.7 Ohm | 19.3 Ohm | 30.9 Ohm | 9.1 Ohm | extracted | ladder |
+| Step from code 15 to 16 (own row) | 0.8 to 1.2 LSB | 1.03 LSB | 1.03 LSB | 0.92 LSB | 0.12 LSB | extracted | ladder |
+| Line regulation, VDD 1.14 to 1.32 V, code 14 (own row) | 10 mV/V | 1.42 mV/V | 0.87 mV/V | 3.32 mV/V | 6.7 mV/V | extracted | line |
 | Model VREF against the transistors, 0 to 85 C | 1.5 mV at tt | 0.08 mV | | | 1.42 mV | model against extracted | model |
-| VREF after the model's own trim at 27 C (own row) | 600 mV ± 3 mV at tt | 599.58 mV (code 14) | | | 2.58 mV | model | model |
+| VREF after the model's own trim at 27 C (own row) | 600 mV ± 3 mV at tt | 599.73 mV (code 14) | | | 2.73 mV | model | model |
 | Trim logic testbench, 41 cases | 0 failures | 0 | | | | RTL and model | fsm |
 | Reset test, six power-up orders | 0 unknown outputs | 0 | | | | RTL | fsm_reset |
 | Setup slack, slow and fast Liberty, 5 % derate | 0 ns or more | 998.98 ns | | | 998.98 ns | routed logic | flow |
 | Hold slack, slow and fast Liberty, 5 % derate | 0 ns or more | 0.124 ns | | | 0.124 ns | routed logic | flow |
 | Routing and antenna violations | 0 | 0 | | | | routed logic | flow |
 
-The margin is the distance of the worst figure of the row, over its corners, crossings and samples, from its limit. The drawn core passes DRC and LVS and measures 374.0 um by 289.3 um (1.0819e5 um2), in `signoff run signoff/sorva_bgr.toml` (SIGNOFF PASS). The figures at the two passives-against-transistors corners, the start-up crossings and the budgets are in the datasheet and the design review. The only row not met is the untrimmed sigma, which stands on the pending list, `signoff/pending`, with its figure and reason: the design's sigma is unchanged at 6.5 mV by its budget, but the extracted netlist's 30 mismatch draws give 8.62 mV. The routed trim logic has 74 cells in 1157.6 um2 on a 97.0 um by 97.0 um die. The whole run takes 95 CPU-min, 13.1 min on 8 cores. `doc/crossings.md` holds each block's shortest bench at the crossings of the corners, run outside CI.
+The margin is the distance of the worst figure of the row, over its corners, crossings and samples, from its limit. The leaf cells pass DRC, LVS and their own rows in `signoff run` on `signoff/sorva_bgr.toml`, `signoff/sorva_startup.toml` and `signoff/sorva_comp.toml` (each SIGNOFF PASS): the core measures 273.5 um by 260.5 um (71240 um2, own row at most 90000 um2), the start-up leg 210.3 um by 38.4 um and the comparator 119.5 um by 102.6 um. The start-up leg releases at 0.178, 0.168 and 0.187 of a mirror leg at tt, slow and fast (own row 0.08 to 0.28), and the comparator's offset without mismatch is 0.039, 0.055 and 0.055 mV (own row, within 0.1 mV). The figures at the two passives-against-transistors corners, the start-up crossings and the budgets are in the datasheet and the design review. Every row is met and `signoff/pending` is empty. Two of this design's own aims are missed by a little, and are written in the design failures: the one-point sigma budget is 5.16 mV against 5.0 mV, and at cross_fast a part 3 sigma above nominal keeps 2.9 codes to spare against 3. The margins that moved when the start-up leg and the comparator were simulated from their extractions are the comparator's offset sigma (0.32, 0.29 and 0.39 mV on the schematic at tt, slow and fast, 0.28, 0.26 and 0.33 mV on the extraction) and the start-up rows (see the datasheet). The routed trim logic has 74 cells in 1157.6 um2 on a 97.0 um by 97.0 um die. The whole run takes 102.3 CPU-min (6057 s of user and 78 s of system time), 16.4 min on 8 cores (`/usr/bin/time` on the clean-clone `.ci/run`). That is over the project's budget of 100 CPU-min and this step's aim of 90, so the CPU budget stays open. The 55 trim runs take most of it, at about a CPU-minute each, and the comparator's 63 runs on its extraction come next. `doc/crossings.md` holds each block's shortest bench at the crossings of the corners, run outside CI on an earlier core.
 
 ## Tools
 

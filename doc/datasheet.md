@@ -66,60 +66,62 @@ The reset test (`signoff sim signoff/sorva.toml fsm_reset --corner tt`, unknowns
 
 ## Trim range
 
-The untrimmed VREF at code 14 has a sigma of 8.62 mV over 30 mismatch samples at tt on the extracted core, in the `.ci/run` of the next section, against the own row's 7 mV, which stands on the pending list. The budget from one-point sensitivities on the schematic (`make budget`) is 6.54 mV, led by Q1 (4.86 mV), the amplifier's offset (2.34 mV) and the mirror (2.06 mV). The nominal code and the reach at each corner are below, with the reach in units of the budgeted sigma. The LSB and the codes come from the ladder and trim benches of the same run. The extracted netlist lists its devices in the extractor's order, so each change of the drawn core hands the mismatch draws to other devices. The last layout's 30 draws gave 5.74 mV, 120 samples of that layout give 6.51 mV and 119 samples of this one 7.23 mV, while the schematic, whose draws did not move, gives 5.97 and 5.93 mV over 30 samples before and after the start-up change. A 30-sample sigma carries about 0.9 mV.
+The untrimmed VREF at code 14 has a sigma of 5.45 mV over the 30 mismatch samples of the own row (at most 7 mV) at tt on the extracted core, in the `.ci/run` of the next section, and of 5.07 mV over 120 samples (`make untrimmed`, `doc/untrimmed.md`), where every sample found its operating point and the mean is 599.34 mV. The budget from one-point sensitivities on the schematic (`make budget`, `doc/budget.md`) is 5.16 mV, led by Q1 (3.72 mV), the amplifier's offset (2.37 mV) and mirror b (1.50 mV), against an aim of 5.0 mV. A 30-sample sigma carries about 0.8 mV at this level, and the extracted netlist lists its devices in the extractor's order, so each change of the drawn core hands the mismatch draws to other devices.
 
-| Corner | Nominal code | LSB | Reach to code 0 | Reach to code 31 | Codes over 10 samples | VREF after trim over 10 samples |
+The reach is calculated at each corner from the nominal code of the tc bench's search and the LSB of the ladder bench, both on the extracted core without mismatch, against 3 times the 120-sample sigma. The end codes catch half an LSB beyond their own level, and the trim range is budgeted for 3 codes to spare at each end.
+
+| Corner | Nominal code | LSB | Codes for 3 sigma | Spare below | Spare above | Largest sigma for 3 spare codes |
 |---|---|---|---|---|---|---|
-| tt | 14 | 1.87 mV | 4.0 sigma | 4.9 sigma | 8 to 21 | 599.29 to 600.54 mV |
-| slow | 13 | 1.56 mV | 3.1 sigma | 4.3 sigma | 7 to 21 | 599.10 to 600.83 mV |
-| fast | 15 | 2.54 mV | 5.8 sigma | 6.2 sigma | 10 to 21 | 598.90 to 600.72 mV |
-| cross_slow | 11 | 2.25 mV | 3.8 sigma | 6.9 sigma | 6 to 17 | 598.87 to 600.97 mV |
-| cross_fast | 19 | 1.63 mV | 4.7 sigma | 3.0 sigma | 12 to 28 | 599.32 to 600.98 mV |
+| tt | 14 | 1.82 mV | 8.4 | 6.1 | 9.1 | 6.96 mV |
+| slow | 14 | 1.51 mV | 10.1 | 4.4 | 7.4 | 5.79 mV |
+| fast | 14 | 2.47 mV | 6.2 | 8.3 | 11.3 | 9.46 mV |
+| cross_slow | 10 | 2.19 mV | 6.9 | 3.6 | 14.6 | 5.48 mV |
+| cross_fast | 19 | 1.58 mV | 9.6 | 9.9 | 2.9 | 5.01 mV |
 
-The trim error is half an LSB at res bcs (1.27 mV), 3 sigma of the comparator's offset and noise and of VREF's own noise in root sum of squares (1.37 mV at fast), four closed switches at the leg current (0.16 mV) and settling (0.1 mV), 2.90 mV in all against 3 mV. The comparator noise (24, 21 and 30 uV at tt, slow and fast) and VREF's noise (235 uV rms from 10 Hz to 100 kHz at fast, see Supply rejection, noise and power-down) are estimates from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
+At cross_fast a part 3 sigma above nominal keeps 2.9 codes to spare, a tenth of a code short of the budget. On the 10 mismatch samples of the trim rows the codes found are 10 to 19 at tt, 9 to 19 at slow, 10 to 18 at fast, 7 to 14 at cross_slow and 14 to 25 at cross_fast.
+
+The trim error is half an LSB at res bcs (1.24 mV), 3 sigma of the comparator's offset and noise and of VREF's own noise in root sum of squares (1.37 mV at fast), four closed switches at the leg current (0.16 mV) and settling (0.1 mV), 2.87 mV in all against 3 mV. The comparator noise (24, 21 and 30 uV at tt, slow and fast) and VREF's noise (235 uV rms from 10 Hz to 100 kHz at fast, see Supply rejection, noise and power-down) are estimates from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Characteristics
 
-The figures are from one run of `.ci/run` on a clean clone (`signoff run signoff/sorva.toml`, SIGNOFF OPEN, with the untrimmed sigma on the pending list). The core (`sorva_bgr`: core, amplifier and ladder) is simulated from its extracted layout with capacitance, the start-up block and comparator from their transistor netlists, and the trim logic as RTL in ngspice. Mismatch rows give the range over the samples. The source column says where each figure comes from: extracted (the drawn core in the circuit), schematic (the comparator bench, which contains no part of the drawn core), model (the chip-level model in Icarus), RTL, or routed logic (the stock flow's result timed by OpenSTA).
+The figures are from one run of `.ci/run` on a clean clone (`signoff run signoff/sorva.toml`, SIGNOFF PASS). The core (`sorva_bgr`: core, amplifier and ladder), the start-up block and the comparator are simulated from their extracted layouts with capacitance, the couplings under 1 fF of the core and the start-up block taken to vss, and the trim logic as RTL in ngspice. Mismatch rows give the range over the samples. The source column says where each figure comes from: extracted (the drawn cells in the circuit), model (the chip-level model in Icarus), RTL, or routed logic (the stock flow's result timed by OpenSTA).
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| VREF after trim at 27 C | 597 to 603 mV | 599.55 mV (code 14) | 599.59 mV (code 13) | 600.55 mV (code 15) | extracted |
-| VREF after trim, 10 mismatch samples | 597 to 603 mV | 599.29 to 600.54 mV | 599.10 to 600.83 mV | 598.90 to 600.72 mV | extracted |
-| Box TC, 0 to 85 C | 100 ppm/C (60 at tt) | 1.3 ppm/C | 17.6 ppm/C | 39.2 ppm/C | extracted |
-| Supply current, comparator idle | 9 uA at tt (5 uA stretch) | 4.51 uA | | | extracted |
-| PSRR at 1 kHz | 40 dB | 66.1 dB | 57.4 dB | 57.6 dB | extracted |
-| Loop phase margin | 55 deg | 71.3 deg | 71.4 deg | 71.7 deg | extracted |
-| Start-up to 1 %, ramp and power-down | 100 us | 32.0 us | 40.6 us | 24.6 us | extracted |
-| Start-up, 5 mismatch samples | 100 us | | 39.6 to 43.0 us | 24.1 to 25.6 us | extracted |
-| Settling to 0.1 mV before the first trim decision | 150 us | 60.6 us | 76.0 us | 46.3 us | extracted |
-| Start-up to 1 % from the fall of PD, PD held high through the ramp | 100 us | 25.6 us | 33.8 us | 18.6 us | extracted |
-| Settling to 0.1 mV from the fall of PD, PD held high through the ramp | 150 us | 54.1 us | 69.0 us | 40.2 us | extracted |
-| VREF overshoot after the ramp and after power-down | 10 % (own row) | 0.22 % | 0.13 % | 0.63 % | extracted |
-| VREF overshoot with PD held high through the ramp | 10 % (own row) | 0.22 % | 0.13 % | 0.63 % | extracted |
-| VREF overshoot after ramps of 1 us, 100 us and 1 ms | 10 % (own row) | 0.22, 0.13 and 0 % | 0.13, 0.14 and 2.82 % | 0.64, 0.17 and 0 % | extracted |
-| Settling to 1 % from the end of those ramps | 100 us (own row) | 24.9, 0 and 0 us | 33.2, 8.7 and 0 us | 17.8, 0 and 0 us | extracted |
-| VREF overshoot after every release of ten PD pulses of 1 us to 5 ms | 10 % (own row) | 0.49 % | 0.31 % | 0.91 % | extracted |
-| Settling to 1 mV after those releases, where PD then stays low for 100 us or more | 100 us (own row) | 32.7 us | 37.6 us | 27.2 us | extracted |
-| Untrimmed VREF sigma, 30 samples | 7 mV (own row, missed) | 8.62 mV | | | extracted |
-| Comparator offset sigma, 20 samples | 0.5 mV | 0.32 mV | 0.29 mV | 0.39 mV | schematic |
-| Comparator input-referred noise, estimate | 88 uV | 23.7 uV | 21.1 uV | 29.9 uV | schematic |
-| Ladder switch resistance | 40 Ohm | 22.9 Ohm | 19.5 Ohm | 31.0 Ohm | extracted |
-| Step from code 15 to 16 | 0.8 to 1.2 LSB | 1.04 LSB | 1.05 LSB | 0.92 LSB | extracted |
-| Line regulation, VDD 1.14 to 1.32 V, code 14 | 10 mV/V (own row) | 0.24 mV/V | -0.70 mV/V | 2.87 mV/V | extracted |
+| VREF after trim at 27 C | 597 to 603 mV | 599.70 mV (code 14) | 600.61 mV (code 14) | 599.57 mV (code 14) | extracted |
+| VREF after trim, 10 mismatch samples | 597 to 603 mV | 599.08 to 600.31 mV | 598.78 to 600.43 mV | 598.75 to 601.01 mV | extracted |
+| Box TC, 0 to 85 C | 100 ppm/C (60 at tt) | 8.0 ppm/C | 5.9 ppm/C | 37.8 ppm/C | extracted |
+| Supply current, comparator idle | 9 uA at tt (5 uA stretch) | 3.60 uA | | | extracted |
+| PSRR at 1 kHz | 40 dB | 56.1 dB | 59.6 dB | 54.4 dB | extracted |
+| Loop phase margin | 55 deg | 73.4 deg | 72.7 deg | 74.3 deg | extracted |
+| Start-up to 1 %, ramp and power-down | 100 us | 32.7 us | 41.0 us | 25.5 us | extracted |
+| Start-up, 5 mismatch samples | 100 us | | 41.5 to 42.7 us | 25.9 to 26.7 us | extracted |
+| Settling to 0.1 mV before the first trim decision | 150 us | 58.2 us | 68.0 us | 46.0 us | extracted |
+| Start-up to 1 % from the fall of PD, PD held high through the ramp | 100 us | 26.2 us | 33.7 us | 19.4 us | extracted |
+| Settling to 0.1 mV from the fall of PD, PD held high through the ramp | 150 us | 51.7 us | 61.2 us | 39.9 us | extracted |
+| VREF overshoot after the ramp and after power-down | 10 % (own row) | 0.18 % | 0.07 % | 0.67 % | extracted |
+| VREF overshoot with PD held high through the ramp | 10 % (own row) | 0.19 % | 0.07 % | 0.67 % | extracted |
+| VREF overshoot after ramps of 1 us, 100 us and 1 ms | 10 % (own row) | 0.18, 0.06 and 0 % | 0.07, 0.09 and 0.95 % | 0.67, 0.34 and 0 % | extracted |
+| Settling to 1 % from the end of those ramps | 100 us (own row) | 26.0, 0 and 0 us | 33.7, 7.7 and 0 us | 19.0, 0 and 0 us | extracted |
+| VREF overshoot after every release of ten PD pulses of 1 us to 5 ms | 10 % (own row) | 0.59 % | 0.46 % | 1.06 % | extracted |
+| Settling to 1 mV after those releases, where PD then stays low for 100 us or more | 100 us (own row) | 35.9 us | 41.0 us | 29.1 us | extracted |
+| Untrimmed VREF sigma, 30 samples | 7 mV (own row) | 5.45 mV | | | extracted |
+| Comparator offset sigma, 20 samples | 0.5 mV | 0.28 mV | 0.26 mV | 0.33 mV | extracted |
+| Comparator input-referred noise, estimate | 88 uV | 22.6 uV | 20.1 uV | 28.4 uV | extracted |
+| Ladder switch resistance | 40 Ohm | 22.7 Ohm | 19.3 Ohm | 30.9 Ohm | extracted |
+| Step from code 15 to 16 | 0.8 to 1.2 LSB | 1.03 LSB | 1.03 LSB | 0.92 LSB | extracted |
+| Line regulation, VDD 1.14 to 1.32 V, code 14 | 10 mV/V (own row) | 1.42 mV/V | 0.87 mV/V | 3.32 mV/V | extracted |
 | Model VREF against the transistors, 0 to 85 C | 1.5 mV at tt | 0.08 mV | | | model against extracted |
-| VREF after the model's own trim at 27 C | 597 to 603 mV at tt (own row) | 599.58 mV (code 14) | | | model |
+| VREF after the model's own trim at 27 C | 597 to 603 mV at tt (own row) | 599.73 mV (code 14) | | | model |
 | Trim logic testbench, failures | 0 | 0 of 41 cases | | | RTL and model |
 | Reset test, unknown outputs | 0 | 0 in six orders | | | RTL |
 | Setup slack of the routed logic, slow and fast Liberty, 5 % derate | 0 ns or more | 998.98 ns | | | routed logic |
 | Hold slack of the routed logic, slow and fast Liberty, 5 % derate | 0 ns or more | 0.124 ns | | | routed logic |
 | Routing and antenna violations of the routed logic | 0 | 0 | | | routed logic |
 
-At the passives-against-transistors corners the trim gives 600.48 mV (code 11, cross_slow) and 599.65 mV (code 19, cross_fast), the box TC 16.1 and 19.0 ppm/C, PSRR 67.4 and 62.7 dB, and the phase margin 69.9 and 72.9 degrees. With fast transistors at 85 C and 1.14 V the PSRR is 45.6 dB. Start-up was also run at the crossings of the corners, 5 mismatch samples at 1.14 V and at 1.32 V each. With slow transistors at 85 C it settles in 35.2 to 41.8 us with an overshoot of 0.54 to 0.73 %, and with fast transistors at 0 C in 25.3 to 29.2 us with 0.09 to 0.13 %. With PD held high through the ramp, the same crossings settle in 29.2 to 35.8 us and 19.0 to 22.7 us after PD falls. The PD pulse train gives at most 0.45 and 0.36 % and settles within 24.2 and 40.4 us at cross_slow and cross_fast. The supply current includes 8.6 nA of logic cell leakage, an estimate from the kit's Liberty, because the logic runs as RTL.
+At the passives-against-transistors corners the trim gives 599.21 mV (code 10, cross_slow) and 599.53 mV (code 19, cross_fast), the box TC 12.9 and 25.5 ppm/C, PSRR 58.7 and 54.5 dB, and the phase margin 72.9 and 74.4 degrees. With fast transistors at 85 C and 1.14 V the PSRR is 45.1 dB. Start-up was also run on 5 mismatch samples at 1.14 V and at 1.32 V each at the crossings of the corners: with slow transistors at 85 C it settles in 37.1 to 42.8 us with an overshoot of 0.50 to 0.73 %, and with fast transistors at 0 C in 26.9 to 29.7 us with 0.09 to 0.14 %. With PD held high through the ramp, the same crossings settle in 30.7 to 36.3 us and 20.4 to 23.2 us after PD falls. At both crossings of the passives against the transistors, 5 mismatch samples at each temperature and supply of the start-up rows settle in 27.2 to 41.5 us after the ramp and in 20.8 to 35.1 us after PD falls, with an overshoot of at most 0.84 %, and reach 0.1 mV within 81.3 us (`signoff sim signoff/sorva.toml startup startup_pd --corner cross_slow --samples 5`, and cross_fast). The PD pulse train gives at most 0.53 and 0.60 % and settles within 25.0 and 47.1 us at cross_slow and cross_fast. At fast, 85 C and 1.14 V, where va falls to 0.476 V, the amplifier's tail sits at 0.465 V, 0.17 V above the saturation voltage of its sink (schematic operating point, `signoff sim signoff/sorva.toml untrimmed --corner fast --at vdd=1.14 --schematic`). The supply current includes 8.6 nA of logic cell leakage, an estimate from the kit's Liberty, because the logic runs as RTL.
 
-On the schematic of the core the box TC is 0.7, 18.8 and 38.2 ppm/C, the PSRR 72.4, 57.9 and 57.7 dB and the phase margin 76.4, 76.4 and 76.4 degrees at tt, slow and fast (`signoff sim signoff/sorva.toml BENCH --schematic --samples 0`). The extracted wiring costs about 5 degrees of phase margin.
-
-The run took 95 CPU-min (5670 s of user time and 56 s of system time) and 13.1 min on 8 cores, of which the 55 trim runs take most. One trim run at tt took 72 s in that run. The noise and power-down benches have no row, so `signoff run` leaves them out, and their figures below come from `signoff sim` runs of their own.
+The run took 102.3 CPU-min (6057 s of user time and 78 s of system time) and 16.4 min on 8 cores, over the budget of 100 CPU-min, of which the 55 trim runs take most. One trim run at tt took about 60 s of CPU in `signoff sim signoff/sorva.toml trim --corner tt --samples 0`. The noise and power-down benches have no row, so `signoff run` leaves them out, and their figures below come from `signoff sim` runs of their own on the core with Q1 of 8, not repeated on this core.
 
 ## Supply rejection, noise and power-down
 
@@ -166,14 +168,14 @@ The model takes its parameters from block simulations at the corner that the `mo
 
 | Parameter | Taken from | Value at tt |
 |---|---|---|
-| VBE27, VG0, eta | va of the running core at code 14, at 0, 42.5 and 85 C, solved exactly | 586.46 mV, 1.0015 V, 1.771 |
+| VBE27, VG0, eta | va of the running core at code 14, at 0, 42.5 and 85 C, solved exactly | 568.23 mV, 1.0007 V, 1.848 |
 | N | diode-connected npn13G2 on Q2's node over those on Q1's, counted in the netlist | 8 |
-| n27, alpha | va less Q2's node over VT ln N, fitted linear | 1.0152, 1.45e-4 /C |
-| Vos | vb less va, mean of the three points | 0.120 mV |
-| R2 | 0.2 V forced on va in power-down, where Q1 does not conduct, with every node shunted by 10 TOhm | 1.102 MOhm, -2118 ppm/C |
-| R3, Ru, Rh | 1 uA into VREF in power-down, at codes 0 and 31 and with the half unit shorted | 605.1 kOhm, 1991.8 Ohm, 971.4 Ohm |
-| R1 | vb less Q2's node over the leg current less vb/R2, the leg current read as VREF over Rout at code 14 | 132.4 kOhm, -2104 ppm/C |
-| Voff | the comp bench's bisection, widened to 40 mV either side at 10 uV | 0.005 mV |
+| n27, alpha | va less Q2's node over VT ln N, fitted linear | 1.0136, 1.34e-4 /C |
+| Vos | vb less va, mean of the three points | -0.012 mV |
+| R2 | 0.2 V forced on va in power-down, where Q1 does not conduct, with every node shunted by 10 TOhm | 1.132 MOhm, -2136 ppm/C |
+| R3, Ru, Rh | 1 uA into VREF in power-down, at codes 0 and 31 and with the half unit shorted | 624.1 kOhm, 1991.8 Ohm, 971.4 Ohm |
+| R1 | vb less Q2's node over the leg current less vb/R2, the leg current read as VREF over Rout at code 14 | 130.9 kOhm, -2115 ppm/C |
+| Voff | the comp bench's bisection, widened to 40 mV either side at 10 uV | 0.034 mV |
 
 VG0 and eta absorb the temperature dependence of Q1's own current, so they are not the device's band gap and exponent. The model's equations assume equal mirror legs, so the output leg's own error lands in R1.
 
@@ -182,8 +184,8 @@ The `model` bench runs the trim logic and the model in Icarus through a producti
 | Figure | Model | Transistors, extracted core |
 |---|---|---|
 | Code found at 27 C | 14 | 14 (tc bench) |
-| VREF at 27 C | 599.58 mV | 599.54 mV |
-| Box TC, 0 to 85 C | 1.9 ppm/C | 1.3 ppm/C |
+| VREF at 27 C | 599.73 mV | 599.69 mV |
+| Box TC, 0 to 85 C | 5.5 ppm/C | 8.0 ppm/C |
 | Largest difference, 0 to 85 C | 0.08 mV (row model_agreement, at most 1.5 mV) | |
 
 The model's own trim is held to 597 to 603 mV by a row of the project's own, model_vref_trimmed. A planted fault that types the width of the preamplifier's second input device as 46 um instead of 64 um moves the model's comparator offset to -19.2 mV, and the model then trims to code 4 and 580.74 mV. The transistor trim bench on the same fault also stops at code 4, at 580.87 mV (`signoff sim signoff/sorva.toml trim --corner tt` on a patched copy).
@@ -218,16 +220,23 @@ The last two are corners of the project's own, where the passives move against t
 
 ## Layout
 
-The core, amplifier and ladder are drawn as one cell, `sorva_bgr`, by `layout/sorva_bgr.py` from the kit's cells. The 72 npn13G2 sit in a 3 by 3 common-centroid array, eight to a site, with Q1 at the centre and a ring of dummies. R1, R2A, R2B and R3 are interdigitated from one 2 um by 35 um rhigh unit with dummies at both ends, and their rppd parts sit beside the ladder's units. The three mirror legs are interdigitated, with their degeneration strings in a row of their own, and the amplifier's input pair is common-centroid. The layout has no DRC error and matches its schematic (`signoff run signoff/sorva_bgr.toml`, SIGNOFF PASS). Every N+ area lies within 13.3 um of a substrate tie (LU.b allows 20 um), and no space beside a wide line breaks the wide-line rules, both measured by `layout/rules.py`.
+Each leaf cell is drawn by a KLayout script from the kit's cells, reading every device size, count and net from the cell's netlist, and passes DRC and LVS in an analog configuration of its own (`signoff run signoff/sorva_bgr.toml`, `signoff/sorva_startup.toml` and `signoff/sorva_comp.toml`, each SIGNOFF PASS). Every bench that holds a drawn cell simulates its extraction with capacitance.
 
-| Figure | Value |
-|---|---|
-| Size | 374.0 um by 289.3 um |
-| Area | 1.0819e5 um2 (0.108 mm2), sorva_bgr.area_um2 of the run |
+The core, amplifier and ladder are drawn as one cell, `sorva_bgr`, by `layout/sorva_bgr.py`. The 208 npn13G2 sit in a 3 by 3 common-centroid array, sixteen to a site, with Q1 at the centre, Q2 in the eight sites around it and a ring of dummies. R1, R2A, R2B and R3 are interdigitated from one 2.8 um by 49 um rhigh unit with dummies at both ends, and their rppd parts sit beside the ladder's units. The three mirror legs are interdigitated, with their degeneration strings in a row of their own, and the amplifier's input pair is common-centroid. The start-up leg (`layout/sorva_startup.py`) is two rows of devices with the detector block beside the reference capacitor. Its detectors are not matched to Q1 by layout, because the release is a current ratio with margin. The comparator (`layout/sorva_comp.py`) has its preamplifier pair in common centroid over two rows with dummies, and its StrongARM, latch and output stages mirrored about one axis.
+
+| Cell | Size | Area | Farthest N+ from a substrate tie (LU.b, at most 20 um) |
+|---|---|---|---|
+| sorva_bgr | 273.5 um by 260.5 um | 71240 um2 (own row, at most 90000 um2) | 10.9 um |
+| sorva_startup | 210.3 um by 38.4 um | 8072 um2 | 8.2 um |
+| sorva_comp | 119.5 um by 102.6 um | 12255 um2 | 17.5 um |
+
+No space beside a wide line breaks the wide-line rules in any cell. The areas are the cells' bounding boxes, and the distances are measured by `layout/rules.py`, both in the runs above. The macro top cell, with the trim logic and the blocks of the sampled mode, is not assembled yet, so the area of the whole macro is not given.
 
 ![The drawn core](layout.png)
 
-The start-up block, the comparator and the trim logic are not drawn yet, so the area of the whole macro is not given.
+![The start-up leg](layout_startup.png)
+
+![The comparator](layout_comp.png)
 
 ## Trim logic
 
