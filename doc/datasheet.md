@@ -1,6 +1,6 @@
 # Sorva datasheet
 
-Sorva is a 600 mV bandgap reference hard macro on IHP SG13G2. A Banba current-mode core with npn13G2 diodes in a 1:8 ratio makes a current that is flat in temperature, and a copy of that current through the output resistor sets VREF, so the output needs no buffer. It drives 2 pF and no DC current, draws 4.5 uA at typical, and is trimmed once at 27 C to within 3 mV. The trim code is found on chip by a successive-approximation search against a tester-forced target, read out, and applied from fuses on the static TRIM pins from then on.
+Sorva is a 600 mV bandgap reference hard macro on IHP SG13G2. A Banba current-mode core with npn13G2 diodes in a 1:8 ratio makes a current that is flat in temperature, and a copy of that current through the output resistor sets VREF, so the output needs no buffer. It drives 2 pF and no DC current, draws 3.6 uA at typical, and is trimmed once at 27 C to within 3 mV. The trim code is found on chip by a successive-approximation search against a tester-forced target, read out, and applied from fuses on the static TRIM pins from then on.
 
 ## Pins
 
@@ -22,7 +22,7 @@ With PD low the core starts by itself once VDD rises. A start-up leg pulls the m
 
 VREF rises at most 0.7 % above its final value after a 10 us ramp and after PD falls, over the corners, the start-up crossings and their mismatch samples, at most 2.8 % during a 1 ms ramp at slow, where the core follows the supply below 1 V, and at most 0.9 % after any release of a train of PD pulses from 1 us to 5 ms, as the start-up plot below shows. When PD rises, VREF rises by 13 mV for about 100 ns before it falls (the same startup run at tt that draws the plot).
 
-The code on TRIM[4:0] moves VREF in steps of 1.9 mV at tt (1.6 mV at res wcs, 2.5 mV at res bcs). The design centre is code 14, which the typical corner trims to. The pins are static, and a change of code settles to 0.1 mV within half a trim clock.
+The code on TRIM[4:0] moves VREF in steps of 1.8 mV at tt, 1.6 mV at res wcs and 2.2 mV at res bcs at 27 C, where the trim is made, rising to 2.5 mV at the fast corner (85 C), as the Trim range table gives. The design centre is code 14, which the typical corner trims to. The pins are static, and a change of code settles to 0.1 mV within half a trim clock.
 
 ## Trim procedure
 
