@@ -67,7 +67,7 @@ The figures below are from one run of `.ci/run` on a clean clone. The core (`sor
 | Hold slack, slow and fast Liberty, 5 % derate | 0 ns or more | 0.124 ns | | | 0.124 ns | routed logic | flow |
 | Routing and antenna violations | 0 | 0 | | | | routed logic | flow |
 
-The margin is the distance of the worst figure of the row, over its corners, crossings and samples, from its limit. The leaf cells pass DRC, LVS and their own rows in `signoff run` on `signoff/sorva_bgr.toml`, `signoff/sorva_startup.toml` and `signoff/sorva_comp.toml` (each SIGNOFF PASS): the core measures 273.5 um by 260.5 um (71240 um2, own row at most 90000 um2), the start-up leg 210.3 um by 38.4 um and the comparator 119.5 um by 102.6 um. The start-up leg releases at 0.178, 0.168 and 0.187 of a mirror leg at tt, slow and fast (own row 0.08 to 0.28), and the comparator's offset without mismatch is 0.039, 0.055 and 0.055 mV (own row, within 0.1 mV). The figures at the two passives-against-transistors corners, the start-up crossings and the budgets are in the datasheet and the design review. Every row is met and `signoff/pending` is empty. Two of this design's own aims are missed by a little, and are written in the design failures: the one-point sigma budget is 5.16 mV against 5.0 mV, and at cross_fast a part 3 sigma above nominal keeps 2.9 codes to spare against 3. The margins that moved when the start-up leg and the comparator were simulated from their extractions are the comparator's offset sigma (0.32, 0.29 and 0.39 mV on the schematic at tt, slow and fast, 0.28, 0.26 and 0.33 mV on the extraction) and the start-up rows (see the datasheet). The routed trim logic has 74 cells in 1157.6 um2 on a 97.0 um by 97.0 um die. The last clean-clone `.ci/run` took 180.0 CPU-min (10671 s of user and 128 s of system time), 28.3 min on 8 cores (`/usr/bin/time`); an earlier one of the same benches took 102.3 CPU-min in 16.4 min, also on 8 cores, so the host alone moves the figure by three quarters. That is over the project's budget of 100 CPU-min and this step's aim of 90, so the CPU budget stays open. The 55 trim runs take most of it, at about a CPU-minute each, and the comparator's 63 runs on its extraction come next. `doc/crossings.md` holds each block's shortest bench at the crossings of the corners, run outside CI on an earlier core.
+The margin is the distance of the worst figure of the row, over its corners, crossings and samples, from its limit. The leaf cells pass DRC, LVS and their own rows in `signoff run` on `signoff/sorva_bgr.toml`, `signoff/sorva_startup.toml` and `signoff/sorva_comp.toml` (each SIGNOFF PASS): the core measures 273.5 um by 260.5 um (71240 um2, own row at most 90000 um2), the start-up leg 210.3 um by 38.4 um and the comparator 119.5 um by 102.6 um. The start-up leg releases at 0.178, 0.168 and 0.187 of a mirror leg at tt, slow and fast (own row 0.08 to 0.28), and the comparator's offset without mismatch is 0.039, 0.055 and 0.055 mV (own row, within 0.1 mV). The figures at the two passives-against-transistors corners, the start-up crossings and the budgets are in the datasheet and the design review. Every row is met and `signoff/pending` is empty. Two of this design's own aims are missed by a little, and are written in the design failures: the one-point sigma budget is 5.16 mV against 5.0 mV, and at cross_fast a part 3 sigma above nominal keeps 2.9 codes to spare against 3. The margins that moved when the start-up leg and the comparator were simulated from their extractions are the comparator's offset sigma (0.32, 0.29 and 0.39 mV on the schematic at tt, slow and fast, 0.28, 0.26 and 0.33 mV on the extraction) and the start-up rows (see the datasheet). The routed trim logic has 74 cells in 1157.6 um2 on a 97.0 um by 97.0 um die. The last clean-clone `.ci/run` took 184.4 CPU-min (10938 s of user and 126 s of system time), 28.6 min on 8 cores (`/usr/bin/time`); an earlier one of the same benches took 102.3 CPU-min in 16.4 min, also on 8 cores, so the host alone moves the figure by about four fifths. That is over the project's budget of 100 CPU-min and this step's aim of 90, so the CPU budget stays open. The 55 trim runs take most of it, at about a CPU-minute each, and the comparator's 63 runs on its extraction come next. `doc/crossings.md` holds each block's shortest bench at the crossings of the corners, run outside CI on an earlier core.
 
 ## Tools
 
